@@ -48,14 +48,14 @@ hx ix 0 vx 1
 hy iy 0 vy 1
 
 * a lone load resistor to check the poly model's thermal noise
-xrcheck rcheck 0 0 sky130_fd_pr__res_high_po w=1 l=12.6
+xrcheck rcheck 0 0 sky130_fd_pr__res_high_po_1p41 l=18.2
 icheck 0 rcheck 10u
 btemp kelvin 0 v = temper + 273.15
 
-xcore vdd 0 inp inn inn ibias vbnc vmid hold injf injc clkl sel selb pre preb upbf parkf
+xcore vdd 0 inp inn inn ibias vbnc vcas vmid hold injf injc clkl sel selb pre preb upbf parkf
 + shf shfb upbc parkc shc shcb outa outb roltrim_core
 xcaps 0 hold injf injc vmid roltrim_caps
-xbias vdd 0 ibias vbnc vmid roltrim_bias
+xbias vdd 0 ibias vbnc vcas vmid roltrim_bias
 
 .control
 set num_threads=1
@@ -111,11 +111,11 @@ foreach dev xinp xinn
 end
 
 let loads = 0
-foreach dev xrlp.rbody xrlp.rhead xrln.rbody xrln.rhead
+foreach dev xrlp.x0.rbody xrlp.x0.rhead xrln.x0.rbody xrln.x0.rhead
   let loads = loads + onoise_total_r.xcore.xpre.{$dev}^2
 end
 
-let trim = onoise_total_r.xcore.xtrim.xrdeg.rbody^2 + onoise_total_r.xcore.xtrim.xrdeg.rhead^2
+let trim = onoise_total_r.xcore.xtrim.xrdeg.x0.rbody^2 + onoise_total_r.xcore.xtrim.xrdeg.x0.rhead^2
 foreach dev xpa.msky130_fd_pr__nfet_01v8_lvt xpb.msky130_fd_pr__nfet_01v8_lvt xta.msky130_fd_pr__nfet_01v8 xtb.msky130_fd_pr__nfet_01v8
   let trim = trim + onoise_total.m.xcore.xtrim.{$dev}^2
 end
