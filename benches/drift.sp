@@ -22,7 +22,10 @@ rmark mark 0 1meg
 bupc up_c 0 v = v(up_c_pulse)*({vos} > 0 ? v(out)/{vdd} : 0)
 bsharec share_c 0 v = v(share_c_pulse)*({vos} > 0 ? v(out)/{vdd} : ({vos} < 0 ? 1 - v(out)/{vdd} : 0))
 
-xdut vdd 0 inp inn vcal ibias clk sel_cal preset up_f park_f share_f up_c park_c share_c out roltrim_analog
+* preset charging branch off
+vcharge charge 0 0
+
+xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out roltrim_analog
 
 * hold capacitance probe, open in the transient
 iprobeh 0 xdut.hold dc 0 ac 0

@@ -35,7 +35,10 @@ vinp inps 0 pulse({vcm-1m} {vcm+1m} {t_on+tclk/2} 20p 20p {tclk-20p} {2*tclk})
 rinp inps inp 1k
 
 * circuit and controller
-xdut vdd 0 inp inn vcal ibias clk sel_cal preset up_f park_f share_f up_c park_c share_c out roltrim_analog
+* preset charging branch not driven yet
+vcharge charge 0 0
+
+xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out roltrim_analog
 xctl clk rst_n run out sel_cal cal ready preset up_f park_f share_f up_c park_c share_c vddc 0 roltrim_ctrl_cells
 
 * controller pins' wire loads

@@ -17,7 +17,10 @@ rmark mark 0 1meg
 vclk clk 0 0
 vsel sel_cal 0 {vdd}
 
-xdut vdd 0 inp inn vcal ibias clk sel_cal preset up_f park_f share_f up_c park_c share_c out roltrim_analog
+* preset charging branch off
+vcharge charge 0 0
+
+xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out roltrim_analog
 
 * capacitance probes, open in the transient
 iprobef 0 xdut.injf dc 0 ac 0

@@ -28,7 +28,10 @@ vupc up_c 0 0
 vparkc park_c 0 {vdd}
 vshc share_c 0 0
 
-xdut vdd 0 inp inn inn ibias clk sel_cal preset up_f park_f share_f up_c park_c share_c out
+* preset charging branch off
+vcharge charge 0 0
+
+xdut vdd 0 inp inn inn ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out
 + roltrim_analog
 
 * reltol is tightened because the error sought is microvolts between two

@@ -58,7 +58,10 @@ bpat pat 0 v = (time > {t_bg-tclk} && time < {t_hold}) ? v(patraw) : 0
 vwatch watch 0 pwl(0 0 {t_bg} 0 {t_bg+10p} 1 {t_hold} 1 {t_hold+10p} 0)
 
 * circuit and controller
-xdut vdd 0 inp inn vcal ibias clk sel_cal preset up_f park_f share_f up_c park_c share_c out roltrim_analog
+* preset charging branch not driven yet
+vcharge charge 0 0
+
+xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out roltrim_analog
 xctl clk rst_n run out sel_cal cal ready preset up_f park_f share_f up_c park_c share_c vdd 0 roltrim_ctrl_model
 
 .tran 50p {t_r+10n}

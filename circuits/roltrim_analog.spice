@@ -5,8 +5,8 @@
 .include roltrim_drive.spice
 .include roltrim_sr.spice
 
-.subckt roltrim_analog vdd vss inp inn vcal ibias clk sel_cal preset up_f park_f share_f
-+ up_c park_c share_c out
+.subckt roltrim_analog vdd vss inp inn vcal ibias clk sel_cal preset charge up_f park_f
++ share_f up_c park_c share_c out
 xcore vdd vss inp inn vcal ibias vbnc vcas vmid hold injf injc clkl sel selb pre preb upbf parkf
 + shf shfb upbc parkc shc shcb outa outb roltrim_core
 xcaps vss hold injf injc vmid roltrim_caps
