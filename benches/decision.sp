@@ -12,9 +12,15 @@ vclk clk 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
 * and the odd ones trip - od. vtrip is set from the operating point below.
 vtrip trip 0 0
 vsquare square trip dc 0 ac 1 pulse({od} {-od} 4n 50p 50p 3.95n 8n)
+
+* large overdrive
+* With big at 1 the same square is 50 times larger, for the earliest out delay.
+vbig big 0 0
+bdrive drive 0 v = v(trip) + (1 + 49*v(big))*(v(square) - v(trip))
+
 vcm cm 0 0.9
-ep sp cm square 0 0.5
-en sn cm square 0 -0.5
+ep sp cm drive 0 0.5
+en sn cm drive 0 -0.5
 rsp sp inp 1k
 rsn sn inn 1k
 
@@ -52,50 +58,69 @@ let shift = op1.drive - op1.offset/gain
 let trip_mv = 1e3*shift
 alter vtrip dc = $&shift
 
-* twelve clocks, decisions of the sign of od on clocks 4, 6, 8 and 10
-tran 10p 48n 0 10p
-let half = v(vdd)[0]/2
-let input = v(square) - v(trip)
+* twelve clocks, decisions of the sign of od on clocks 4, 6, 8 and 10,
+* first at od and then at 50 times od. The figures are kept in the ac plot,
+* because each tran opens a plot of its own.
+set keep = $acplot
 let decision_ns = 0
+let out_delay_early_ns = 1e3
+let out_delay_late_ns = 0
 let wrong = 0
-let edge = 4
-repeat 4
-  let start = 1.9e-9 + 4e-9*edge
-  let clock_time = -1
-  meas tran clock_time when v(clk)=half rise=1 td=$&start
-  if clock_time < 0
-    echo error: clock $&edge not found
-    quit 1
+foreach scale 1 50
+  if $scale > 1
+    alter vbig dc = 1
   end
-
-  * out must take the sign of the input and hold it until the next rising edge
-  let late = clock_time + 3.5e-9
-  let sign_in = 0
-  let level = -1
-  meas tran sign_in find input at=$&clock_time
-  meas tran level find v(out) at=$&late
-  if (sign_in >= 0 and level < half) or (sign_in <= 0 and level > half) or level < 0
-    let wrong = wrong + 1
-  else
-    let out_time = -1
-    meas tran out_time when v(out)=half cross=1 td=$&clock_time
-    if out_time < 0
-      echo error: out did not switch after clock $&edge
+  tran 10p 48n 0 10p
+  let half = v(vdd)[0]/2
+  let input = v(square) - v(trip)
+  let edge = 4
+  repeat 4
+    let start = 1.9e-9 + 4e-9*edge
+    let clock_time = -1
+    meas tran clock_time when v(clk)=half rise=1 td=$&start
+    if clock_time < 0
+      echo error: clock $&edge not found
       quit 1
     end
-    let delay = 1e9*(out_time - clock_time)
-    if delay > decision_ns
-      let decision_ns = delay
+
+    * out must take the sign of the input and hold it until the next rising edge
+    let late = clock_time + 3.5e-9
+    let sign_in = 0
+    let level = -1
+    meas tran sign_in find input at=$&clock_time
+    meas tran level find v(out) at=$&late
+    if (sign_in >= 0 and level < half) or (sign_in <= 0 and level > half) or level < 0
+      let {$keep}.wrong = {$keep}.wrong + 1
+    else
+      let out_time = -1
+      meas tran out_time when v(out)=half cross=1 td=$&clock_time
+      if out_time < 0
+        echo error: out did not switch after clock $&edge
+        quit 1
+      end
+      let delay = 1e9*(out_time - clock_time)
+      let worst = {$keep}.decision_ns
+      let early = {$keep}.out_delay_early_ns
+      let latest = {$keep}.out_delay_late_ns
+      if $scale = 1 and delay > worst
+        let {$keep}.decision_ns = delay
+      end
+      if delay < early
+        let {$keep}.out_delay_early_ns = delay
+      end
+      if delay > latest
+        let {$keep}.out_delay_late_ns = delay
+      end
     end
+    let edge = edge + 2
   end
-  let edge = edge + 2
 end
 
+setplot $keep
 if wrong > 0
-  echo error: $&wrong of 4 decisions went the wrong way
+  echo error: $&wrong of 8 decisions went the wrong way
   quit 1
 end
-let trip_mv = {$acplot}.trip_mv
-print trip_mv decision_ns
+print trip_mv decision_ns out_delay_early_ns out_delay_late_ns
 .endc
 .end
