@@ -3,7 +3,7 @@
 CONFIG := signoff/roltrim.toml
 PYTHON ?= python3
 
-.PHONY: all setup check sim signoff clean
+.PHONY: all setup check sim signoff crossings clean
 
 all: rtl syn
 
@@ -26,6 +26,11 @@ check: setup all
 
 signoff: setup all
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings of the supply, temperature and passives ranges;
+# writes doc/crossings.md, outside CI
+crossings: setup all
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
