@@ -27,6 +27,7 @@ The controller's outputs are undefined at the operating point, so the preset was
 - Braced arithmetic inside a B-source expression (`{t0+k*tclk}`) was evaluated wrongly. Times are now plain parameters, used as `{t_trk1}`.
 - In batch mode a deck whose control block runs the analysis runs it a second time afterwards, and the co-simulated Verilog can't be restarted. Control blocks that run the analysis end with `quit`.
 - With XSPICE devices ngspice forces trtol to 1, which tripled the trim run time. `set xtrtol=7` restores the default.
+- A vector made by `let` belongs to the plot that is current at the time, so a second `tran` in the decision bench lost the worst delay found in the first. The running figures are now kept in the ac plot and addressed as `{$keep}.name`. Inside an `if` that form is not expanded, so each is copied into a plain vector before it is compared.
 
 ## Fine step law bent by the share gates
 With 1/1 lvt share gates the fine step missed a(Vr - Vh) by 27% at slow and 64% at fast over hold levels of 0.7 to 1.2 V. The channel charge of the pair (about 8.5 fF each) is larger than the 6.6 fF injection node, and the part of it that lands on the hold depends on the hold voltage. The share gates are now 0.42/0.5 lvt, which still conduct at mid-hold at slow, and the error fell to 10% at slow, 14% at sf and 16% at fast (range bench).
