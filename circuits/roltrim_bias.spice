@@ -19,11 +19,8 @@ xp2 vmid pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xcg vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input cascode gate
-* about 0.15 V above a copy of the cascode gate diode, which leaves the input pair
-* its saturation voltage at slow and sf
+* 5 uA into the preamp's own diode on its tail, which sets the voltage
 xp3 vcas pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcas vcas cr vss sky130_fd_pr__res_high_po_0p35 l=60
-xcd cr cr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vmid diode stack, referred to vss
 * two lvt diodes in weak inversion give 0.99 V at tt; vmid follows the trim pair's own gate voltage over temperature

@@ -22,9 +22,23 @@ xinp dn gp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80
 xinn dp gn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascode
-* keeps the latch's kick on op and on off the input pair's gate-drain overlap
-xcan on vcas dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcap op vcas dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Keeps the latch's kick on op and on off the pair's gate-drain overlap, where unequal source
+* impedances would turn it into an offset. l = 0.3 for output resistance, since at 0.15 the
+* drains still moved by a tenth of the kick.
+xcan on vcas dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcap op vcas dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* cascode gate, referred to the tail
+* The bias feeds 5 uA into vcas, and this diode sets vcas at the tail plus the pair's saturation
+* voltage plus the cascode's gate-source voltage, so it follows the input common mode and the
+* corner. Long and narrow for about 0.1 V of margin on both the pair and the cascode. Its
+* current comes out of the tail, which leaves the pair 235 uA.
+xcr vcas vcas tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* cascode gate decoupling, 0.5 pF
+* The latch's common-mode kick reaches vcas through the cascodes' overlap and the cascode
+* sources follow it. With only a wire load here the cascode removed a third of the offset.
+xcvc vcas vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * cascoded tail, 24 bias units (240 uA)
 xtc tail vbnc tailb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24
@@ -35,7 +49,7 @@ xtb tailb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 xrlp vdd op vss sky130_fd_pr__res_high_po_1p41 l=18.2
 xrln vdd on vss sky130_fd_pr__res_high_po_1p41 l=18.2
 
-* noise-limiting pole, near 0.4 GHz at fast with the latch load
+* noise-limiting pole, near 0.37 GHz at fast with the latch load
 xcop op vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xcon on vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
