@@ -1,5 +1,10 @@
 Roltrim input-referred noise estimate
-.include ../circuits/roltrim_analog.spice
+.include ../circuits/roltrim_preamp.spice
+.include ../circuits/roltrim_latch.spice
+.include ../circuits/roltrim_trimgm.spice
+.include ../circuits/roltrim_memsw.spice
+.include ../circuits/roltrim_caps.spice
+.include ../circuits/roltrim_bias.spice
 
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
@@ -42,8 +47,8 @@ rhold hold vmid 10meg noisy=0
 vclk clkl 0 {vdd}
 vouta outa 0 {vdd}
 voutb outb 0 {vdd}
-vx xcore.xlat.x 0 {vdd}
-vy xcore.xlat.y 0 {vdd}
+vx xlat.x 0 {vdd}
+vy xlat.y 0 {vdd}
 hx ix 0 vx 1
 hy iy 0 vy 1
 
@@ -52,8 +57,21 @@ xrcheck rcheck 0 0 sky130_fd_pr__res_high_po_1p41 l=18.2
 icheck 0 rcheck 10u
 btemp kelvin 0 v = temper + 273.15
 
-xcore vdd 0 inp inn inn ibias vbnc vcas vmid hold injf injc clkl sel selb pre preb upbf parkf
-+ shf shfb upbc parkc shc shcb outa outb roltrim_core
+* core blocks, wired as in the comparator core
+* The sign-off run replaces the core by its extracted layout, while this
+* estimate stays on the schematic, so the blocks are placed here one by one
+* with the core's wire loads.
+xpre vdd 0 inp inn inn sel selb ibias vbnc vcas op on roltrim_preamp
+xlat vdd 0 op on clkl outa outb roltrim_latch
+xtrim 0 hold vmid ibias op on roltrim_trimgm
+xmem vdd 0 hold vmid injf injc upbf parkf shf shfb upbc parkc shc shcb pre preb roltrim_memsw
+cwop op 0 5f
+cwon on 0 5f
+cwh hold 0 5f
+cwa outa 0 3f
+cwb outb 0 3f
+cwk clkl 0 5f
+
 xcaps 0 hold injf injc vmid roltrim_caps
 xbias vdd 0 ibias vbnc vcas vmid roltrim_bias
 
@@ -64,7 +82,7 @@ set num_threads=1
 op
 set opplot = $curplot
 let drain_ua = 1e6*abs(i(vx))
-let threshold = @m.xcore.xlat.xn1.msky130_fd_pr__nfet_01v8[vth]
+let threshold = @m.xlat.xn1.msky130_fd_pr__nfet_01v8[vth]
 let rcheck_ohm = v(rcheck)/10u
 if drain_ua < 10
   echo error: the latch pair carries no current so its drains are not held
@@ -76,13 +94,13 @@ end
 * output_pole_hz is that of the preamp outputs alone.
 ac dec 20 1k 100g
 set acplot = $curplot
-let vout = mag(v(xcore.op,xcore.on))
+let vout = mag(v(op,on))
 let iout = mag(v(ix,iy))
 let gain = vout[0]
 let latch_gm = iout[0]/gain
 let corner = gain/sqrt(2)
 meas ac pole_hz when vout=corner
-let stage = vout/mag(v(xcore.xpre.gp,xcore.xpre.gn))
+let stage = vout/mag(v(xpre.gp,xpre.gn))
 let stage_corner = stage[0]/sqrt(2)
 meas ac output_pole_hz when stage=stage_corner
 
@@ -101,50 +119,60 @@ alter vin ac = 1
 let tint = cx*{$opplot}.threshold/({$opplot}.drain_ua*1e-6)
 
 * preamp output noise
-noise v(xcore.op,xcore.on) vin dec 20 1k 100g 1
+noise v(op,on) vin dec 20 1k 100g 1
 set quietplot = $curplot
 let total = onoise_total^2
 
+* contributions by group
+* A device name that is not found is an ngspice error, which voids the run.
+
 let pair = 0
 foreach dev xinp xinn
-  let pair = pair + onoise_total.m.xcore.xpre.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
+  let pair = pair + onoise_total.m.xpre.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
 end
 
 let loads = 0
 foreach dev xrlp.x0.rbody xrlp.x0.rhead xrln.x0.rbody xrln.x0.rhead
-  let loads = loads + onoise_total_r.xcore.xpre.{$dev}^2
+  let loads = loads + onoise_total_r.xpre.{$dev}^2
 end
 
-let trim = onoise_total_r.xcore.xtrim.xrdeg.x0.rbody^2 + onoise_total_r.xcore.xtrim.xrdeg.x0.rhead^2
+* The cascode's noise reaches the outputs above their pole through the capacitance on the pair
+* drains, so it is counted apart from the pair. xcr sets its gate.
+let cascode = 0
+foreach dev xcan xcap xcr
+  let cascode = cascode + onoise_total.m.xpre.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
+end
+
+let trim = onoise_total_r.xtrim.xrdeg.x0.rbody^2 + onoise_total_r.xtrim.xrdeg.x0.rhead^2
 foreach dev xpa.msky130_fd_pr__nfet_01v8_lvt xpb.msky130_fd_pr__nfet_01v8_lvt xta.msky130_fd_pr__nfet_01v8 xtb.msky130_fd_pr__nfet_01v8
-  let trim = trim + onoise_total.m.xcore.xtrim.{$dev}^2
+  let trim = trim + onoise_total.m.xtrim.{$dev}^2
 end
 
 let switches = 0
 foreach dev xsin xscn xdin xdcn
-  let switches = switches + onoise_total.m.xcore.xpre.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
+  let switches = switches + onoise_total.m.xpre.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
 end
 foreach dev xsip xscp xdip xdcp
-  let switches = switches + onoise_total.m.xcore.xpre.{$dev}.msky130_fd_pr__pfet_01v8_lvt^2
+  let switches = switches + onoise_total.m.xpre.{$dev}.msky130_fd_pr__pfet_01v8_lvt^2
 end
 foreach dev xrdf xrdc xscn
-  let switches = switches + onoise_total.m.xcore.xmem.{$dev}.msky130_fd_pr__nfet_01v8^2
+  let switches = switches + onoise_total.m.xmem.{$dev}.msky130_fd_pr__nfet_01v8^2
 end
 foreach dev xruf xruc
-  let switches = switches + onoise_total.m.xcore.xmem.{$dev}.msky130_fd_pr__pfet_01v8^2
+  let switches = switches + onoise_total.m.xmem.{$dev}.msky130_fd_pr__pfet_01v8^2
 end
 foreach dev xsfn xpsn
-  let switches = switches + onoise_total.m.xcore.xmem.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
+  let switches = switches + onoise_total.m.xmem.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
 end
 foreach dev xsfp xscp xpsp
-  let switches = switches + onoise_total.m.xcore.xmem.{$dev}.msky130_fd_pr__pfet_01v8_lvt^2
+  let switches = switches + onoise_total.m.xmem.{$dev}.msky130_fd_pr__pfet_01v8_lvt^2
 end
 
-let bias = onoise_total.m.xcore.xpre.xtc.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xcore.xpre.xtb.msky130_fd_pr__nfet_01v8^2
+let bias = onoise_total.m.xpre.xtc.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xpre.xtb.msky130_fd_pr__nfet_01v8^2
 foreach dev xrc xr0 xm1 xcg
   let bias = bias + onoise_total.m.xbias.{$dev}.msky130_fd_pr__nfet_01v8^2
 end
-foreach dev xp0 xp1 xp2
+foreach dev xp0 xp1 xp2 xp3
   let bias = bias + onoise_total.m.xbias.{$dev}.msky130_fd_pr__pfet_01v8^2
 end
 foreach dev xd1 xd2
@@ -152,12 +180,12 @@ foreach dev xd1 xd2
 end
 
 * the rest, mostly the latch's own noise coupled back onto op and on
-let other = total - pair - loads - trim - switches - bias
+let other = total - pair - loads - cascode - trim - switches - bias
 
 * source resistors noisy
 alter rsp noisy = 1
 alter rsn noisy = 1
-noise v(xcore.op,xcore.on) vin dec 20 1k 100g 1
+noise v(op,on) vin dec 20 1k 100g 1
 set sourceplot = $curplot
 let source = onoise_total^2 - {$quietplot}.total
 alter rsp noisy = 0
@@ -180,7 +208,7 @@ noise v(ix,iy) vin dec 20 1k 100g 1
 setplot previous
 let current = 0
 foreach dev xin1.msky130_fd_pr__nfet_01v8_lvt xin2.msky130_fd_pr__nfet_01v8_lvt xtail.msky130_fd_pr__nfet_01v8
-  let current = current + onoise.m.xcore.xlat.{$dev}^2
+  let current = current + onoise.m.xlat.{$dev}^2
 end
 let arg = pi*frequency*{$cxplot}.tint
 let window = (sin(arg)/arg)^2
@@ -193,6 +221,7 @@ let output_pole_mhz = {$acplot}.output_pole_hz/1e6
 let preamp_uv = 1e6*sqrt({$quietplot}.total)/gain
 let pair_uv = 1e6*sqrt({$quietplot}.pair)/gain
 let loads_uv = 1e6*sqrt({$quietplot}.loads)/gain
+let cascode_uv = 1e6*sqrt({$quietplot}.cascode)/gain
 let trim_uv = 1e6*sqrt({$quietplot}.trim)/gain
 let switches_uv = 1e6*sqrt({$quietplot}.switches)/gain
 let bias_uv = 1e6*sqrt({$quietplot}.bias)/gain
@@ -209,7 +238,7 @@ let poly_noise_ratio = {$polyplot}.poly_noise_ratio
 
 echo noise_uv is an estimate from .noise since devices are silent in transient
 echo the latch term is its pair current noise averaged over tint
-print gain pole_mhz output_pole_mhz noise_uv preamp_uv pair_uv loads_uv trim_uv switches_uv bias_uv
+print gain pole_mhz output_pole_mhz noise_uv preamp_uv pair_uv loads_uv cascode_uv trim_uv switches_uv bias_uv
 print latch_uv latch_in_uv other_uv source_uv
 print drain_ua latch_gm_ms cx_ff tint_ps poly_noise_ratio
 .endc
