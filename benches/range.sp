@@ -9,9 +9,18 @@ vinp inps 0 0.9
 rinp inps inp 1k
 vinn inns 0 0.9
 rinn inns inn 1k
-vcal vcals calstep 0.9
 rcal vcals vcal 1k
 rmark mark 0 1meg
+
+* balance servo
+* The trim is read where op equals on, because at the ends of the range a fixed input leaves
+* one output so low that the stage compresses. An integrator moves vcal until the outputs
+* balance, crossing over near 115 MHz at a preamp gain of 9. It holds while calstep is high,
+* so that the calstep window measures the preamp gain at the balance point.
+bcal vcals 0 v = 0.9 + v(servo) + v(calstep)
+bservo servo 0 i = (v(calstep) < 0.1m ? 80u : 0)*(v(xdut.xcore.op) - v(xdut.xcore.on))
+cservo servo 0 1p
+rservo servo 0 1e12
 
 * latch held in reset, S on vcal
 vclk clk 0 0
@@ -31,6 +40,7 @@ iprobeh 0 xdut.hold dc 0 ac 0
 .tran 0.1n {pattern_end} 0 1n
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -53,7 +63,8 @@ print cinj_fine_ff chold_pf a_fine
 wrdata range_caps.txt cinj_fine_ff chold_pf a_fine
 
 save v(mark) v(vdd) v(vcal) v(inn) v(xdut.hold) v(xdut.xcore.op) v(xdut.xcore.on)
-+ v(xdut.xcore.xtrim.ta) v(xdut.xcore.xtrim.tb)
++ v(xdut.xcore.xtrim.ta) v(xdut.xcore.xtrim.tb) v(xdut.xcore.xpre.tail) v(xdut.xcore.xpre.dn)
++ v(xdut.xcore.xpre.dp)
 run
 let mark = v(mark)
 let vdd = v(vdd)
@@ -64,6 +75,9 @@ let op = v(xdut.xcore.op)
 let on = v(xdut.xcore.on)
 let tail_a = v(xdut.xcore.xtrim.ta)
 let tail_b = v(xdut.xcore.xtrim.tb)
-wrdata range.txt mark vdd vcal inn hold op on tail_a tail_b
+let preamp_tail = v(xdut.xcore.xpre.tail)
+let dn = v(xdut.xcore.xpre.dn)
+let dp = v(xdut.xcore.xpre.dp)
+wrdata range.txt mark vdd vcal inn hold op on tail_a tail_b preamp_tail dn dp
 .endc
 .end

@@ -5,7 +5,7 @@ import control_pattern
 from control_pattern import (COARSE_RESET, COARSE_SHARE, FINE_RESET, FINE_SHARE, GAP, HIGH, LOW, MARKER_EDGE, PARKED,
                              Pattern)
 
-SETTLE = 5e-9
+SETTLE = 10e-9
 WINDOW = 2e-9
 START_HOLD = 20e-9
 PRESET_HOLD = 2e-6

@@ -9,8 +9,11 @@ from pathlib import Path
 from range_pattern import BASE, BOTTOM, FINE_DOWN, FINE_UP, GAIN, PRESET, TOP
 
 POINT_START = (BASE, PRESET, TOP, BOTTOM)
-SIGNALS = ("mark", "vdd", "vcal", "inn", "hold", "op", "on", "tail_a", "tail_b")
+SIGNALS = ("mark", "vdd", "vcal", "inn", "hold", "op", "on", "tail_a", "tail_b", "preamp_tail", "dn", "dp")
 STEP_LAW_LEVELS = (0.7, 1.2)
+
+# op - on allowed in a window read at balance
+BALANCE = 1e-3
 
 
 class MeasureError(Exception):
@@ -98,8 +101,23 @@ def group_points(windows):
 
 
 def trim(window, gain):
-    """Input-referred trim: the input difference at which op and on would cross."""
-    return (window["vcal"] - window["inn"]) - (window["op"] - window["on"]) / gain
+    """Input-referred trim: the input difference at which op and on balance.
+
+    The bench's servo holds the outputs within microvolts of each other, and what is left is
+    referred back through the gain.
+    """
+    unbalance = window["op"] - window["on"]
+    if abs(unbalance) > BALANCE:
+        raise MeasureError(f"op - on is {unbalance * 1e3:.3f} mV at hold {window['hold']:.4f} V, "
+                           "so the trim was not read at balance")
+    return (window["vcal"] - window["inn"]) - unbalance / gain
+
+
+def margins(window):
+    """Preamp tail voltage and the smaller drain-source voltage of the pair and of the cascode."""
+    return {"preamp_tail": window["preamp_tail"],
+            "pair_vds": min(window["dn"], window["dp"]) - window["preamp_tail"],
+            "cascode_vds": min(window["on"] - window["dn"], window["op"] - window["dp"])}
 
 
 def analyse(points, a_fine):
@@ -156,6 +174,8 @@ def analyse(points, a_fine):
         "tail_b_top_v": top["base"]["tail_b"],
         "tail_a_bottom_v": bottom["base"]["tail_a"],
         "tail_b_bottom_v": bottom["base"]["tail_b"],
+        **{f"{name}_{end}_v": value for end, point in (("top", top), ("bottom", bottom))
+           for name, value in margins(point["base"]).items()},
         "step_law_error_pct": abs(worst - 1) * 100,
         "step_law_worst_ratio": worst,
         "step_law_steps": len(ratios),

@@ -14,26 +14,32 @@ sys.path.insert(0, str(ROOT / "benches"))
 from range_pattern import BASE, BOTTOM, FINE_DOWN, FINE_UP, GAIN, PRESET, TOP  # noqa: E402
 
 ROLES = {"base": BASE, "preset": PRESET, "top": TOP, "bottom": BOTTOM}
-COLUMNS = ("time", "mark", "vdd", "vcal", "inn", "hold", "op", "on", "tail_a", "tail_b")
+COLUMNS = ("time", "mark", "vdd", "vcal", "inn", "hold", "op", "on", "tail_a", "tail_b", "preamp_tail", "dn", "dp")
 
 
 def windows(case):
-    """The four windows of every point, as (code, signals), from a case's trims and ratios."""
+    """The four windows of every point, as (code, signals), from a case's trims and ratios.
+
+    As on the bench, vcal sits at the balance point, short of it by the point's residual
+    (op - on) referred through the gain, and the gain window adds 1 mV with the servo held.
+    """
     vdd, a_fine = case["vdd"], case["a_fine"]
     for point in case["points"]:
         gain, trim = point["gain"], point["trim_mv"] * 1e-3
+        residual = point["residual_uv"] * 1e-6
         hold_up = point["hold"] + point["up_ratio"] * a_fine * (vdd - point["hold"])
         hold_down = hold_up + point["down_ratio"] * a_fine * (0.0 - hold_up)
         trim_up = trim + point["fine_up_mv"] * 1e-3
         trim_down = trim_up + point["fine_down_mv"] * 1e-3
-        for code, step, level, hold in ((ROLES[point["role"]], 0.0, trim, point["hold"]),
-                                        (GAIN, 1e-3, trim, point["hold"]),
-                                        (FINE_UP, 0.0, trim_up, hold_up),
-                                        (FINE_DOWN, 0.0, trim_down, hold_down)):
-            difference = gain * (step - level)
-            yield code, {"vdd": vdd, "vcal": 0.9 + step, "inn": 0.9, "hold": hold,
-                         "op": 1.1 + difference / 2, "on": 1.1 - difference / 2,
-                         "tail_a": point["tail_a"], "tail_b": point["tail_b"]}
+        for code, step, level, hold, unbalance in ((ROLES[point["role"]], 0.0, trim, point["hold"], residual),
+                                                   (GAIN, 1e-3, trim, point["hold"], residual),
+                                                   (FINE_UP, 0.0, trim_up, hold_up, 0.0),
+                                                   (FINE_DOWN, 0.0, trim_down, hold_down, 0.0)):
+            difference = unbalance + gain * step
+            yield code, {"vdd": vdd, "vcal": 0.9 + level + unbalance / gain + step, "inn": 0.9, "hold": hold,
+                         "op": point["common"] + difference / 2, "on": point["common"] - difference / 2,
+                         "tail_a": point["tail_a"], "tail_b": point["tail_b"],
+                         "preamp_tail": point["preamp_tail"], "dn": point["dn"], "dp": point["dp"]}
 
 
 def write_run(folder, case, drop=None, edge_samples=False):
@@ -103,6 +109,14 @@ def test_point_missing_a_window(tmp_path):
 def test_no_bottom_end(tmp_path):
     case = json.loads((CASES / "range_nominal.json").read_text())
     case["points"] = case["points"][:-1]
+    write_run(tmp_path, case)
+    code, figures = run_post(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_unbalanced_window_fails(tmp_path):
+    case = json.loads((CASES / "range_nominal.json").read_text())
+    case["points"][2]["residual_uv"] = 2000.0
     write_run(tmp_path, case)
     code, figures = run_post(tmp_path)
     assert code != 0 and not figures
