@@ -125,7 +125,6 @@ let total = onoise_total^2
 
 * contributions by group
 * A device name that is not found is an ngspice error, which voids the run.
-
 let pair = 0
 foreach dev xinp xinn
   let pair = pair + onoise_total.m.xpre.{$dev}.msky130_fd_pr__nfet_01v8_lvt^2
