@@ -3,9 +3,9 @@
 CONFIG := signoff/roltrim.toml
 PYTHON ?= python3
 
-.PHONY: all setup check sim signoff clean
+.PHONY: all setup check sim signoff layout layout-picture clean
 
-all: rtl syn
+all: rtl syn layout
 
 include rtl/rtl.mk
 
@@ -15,6 +15,21 @@ build/setup.stamp: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
+
+# drawn core from its Magic script; Magic exits 0 even when the script fails, so the
+# GDS, which the script deletes first, is the sign of success
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/roltrim_core.tcl < /dev/null > build/layout.log 2>&1
+	@test -f build/layout/roltrim_core.gds || { tail -20 build/layout.log; exit 1; }
+	@grep '^roltrim_core:' build/layout.log
+
+# picture of the drawn core for the documents
+layout-picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/roltrim_core.gds doc/roltrim_core_layout.png
 
 # whole circuit at typical, trimming itself at vos = +-20 mV
 sim: setup rtl

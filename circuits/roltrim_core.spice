@@ -11,11 +11,4 @@ xlat vdd vss op on clkl outa outb roltrim_latch
 xtrim vss hold vmid vbn op on roltrim_trimgm
 xmem vdd vss hold vmid injf injc upbf parkf shf shfb upbc parkc shc shcb pre preb roltrim_memsw
 
-* wire loads until the core is drawn
-cwop op vss 5f
-cwon on vss 5f
-cwh hold vss 5f
-cwa outa vss 3f
-cwb outb vss 3f
-cwk clkl vss 5f
 .ends roltrim_core
