@@ -5,11 +5,10 @@ import sys
 
 import klayout.lay as lay
 
-# drawing layers only: wells, diffusion, poly, contacts, metals 1 to 4 and the MIM plate
+# wells, diffusion and taps, poly, metals 1 to 4 with their vias, and the MIM plate
 SHOWN = {
-    (64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
-    (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44), (93, 44), (94, 20),
-    (95, 20), (75, 20), (41, 44),
+    (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (68, 44),
+    (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44),
 }
 
 
@@ -27,9 +26,10 @@ def render(gds, picture, width):
     height = int(width * box.height() / box.width())
     view.save_image_with_options(picture, width, height, 0, 2, 0, box, False)
 
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: picture.py LAYOUT.gds PICTURE.png")
     if not os.path.isfile(sys.argv[1]):
         sys.exit(f"no layout at {sys.argv[1]}")
-    render(sys.argv[1], sys.argv[2], 1200)
+    render(sys.argv[1], sys.argv[2], 900)

@@ -44,10 +44,10 @@ proc read_sizes {root} {
 # own on a 0.42 um device, and topc or set_y_to_guard go to the generator.
 
 set device_rows {
-    S1 {sn {preamp.xsin preamp.xscn} {inp gp vcal} {}
-        dn {preamp.xdin preamp.xdcn} {inn gn inn} {}}
-    S2 {sp {preamp.xsip preamp.xscp preamp.xscp preamp.xsip} {inp gp vcal gp inp} {pads {sel top selb bottom}}
+    S1 {dn {preamp.xdin preamp.xdcn} {inn gn inn} {}
         dp {preamp.xdip preamp.xdcp preamp.xdcp preamp.xdip} {inn gn inn gn inn} {pads {sel top selb bottom}}}
+    S2 {sn {preamp.xsin preamp.xscn} {inp gp vcal} {}
+        sp {preamp.xsip preamp.xscp preamp.xscp preamp.xsip} {inp gp vcal gp inp} {pads {sel top selb bottom}}}
 
     P1 {tailb {24 preamp.xtb} {alternate vss tailb} {}}
     P2 {tailc {24 preamp.xtc} {alternate tailb tail} {}}
@@ -56,8 +56,8 @@ set device_rows {
         casn {preamp.xcan preamp.xcan} {dn on dn} {}
         casp {preamp.xcap preamp.xcap} {dp op dp} {}}
 
-    R1 {loadp {preamp.xrlp} {vdd op} {}
-        loadn {preamp.xrln} {vdd on} {}
+    R1 {loadp {preamp.xrlp} {op vdd} {}
+        loadn {preamp.xrln} {on vdd} {}
         degen {trimgm.xrdeg} {ta tb} {}}
 
     L1 {tla {latch.xtail} {vss s} {}
@@ -94,8 +94,13 @@ set device_rows {
 
 # Columns from left to right, each a stack of rows from the bottom (a number is a gap in um).
 # Nets listed under left leave the column to the channel on its left, the others to the
-# channel on its right. rail is the side on which the guard rings meet their supply, and
-# order fixes the trunks of the channel on the column's right.
+# channel on its right. rail is the side on which the guard rings meet their supply,
+# order fixes the trunks of the channel on the column's right, align right pushes the
+# rows against that channel (the memory switches, to keep the injection nets short), and
+# top raises the column to meet the bus.
+#
+# Switch S and its dummy stand in rows of their own, each an NMOS and a PMOS device side by
+# side, so that gp and gn see the same wiring.
 #
 # The latch is a mirror column: each row is an x-side device and its y-side twin, and every
 # contact leaves on its own half's side, so the two halves see the same wiring. The trunks
@@ -103,21 +108,26 @@ set device_rows {
 # halves share, is joined by a metal-3 jumper on the axis instead of a trunk.
 
 set columns {
-    S  {rows {S1 1.2 S2} left {inp inn vcal sel selb vss vdd} rail left}
-    P  {rows {P1 P2 P3} left {gp gn vss} rail left
+    S  {rows {S1 S2} left {inp inn vcal sel selb vss vdd} rail left top 1}
+    P  {rows {P1 P2 P3} left {gp gn vss} rail left top 1
         order {tail dn tailb dp vbnc op vbn on vcas}}
     R  {rows {R1} left {} rail right
         order {tb on ta op vss clkl vdd outb outa x}}
     L  {rows {L1 L2 L3 1.2 L4 L5 L6} mirror 1 local {s} rail outer top 1
         order {y outb outa vdd clkl vss on tb op ta vbn parkf shf parkc shc pre}}
     T  {rows {T1 T2 T3 T4 T5 T6 T7 T8} left {ta tb op on vbn vss parkf shf parkc shc pre} rail left
-        order {injf injc vmid hold}}
+        align right order {injf injc vmid hold}}
     M  {rows {M1 M2 M3 M4 M5} left {hold vmid injf injc} rail right}
 }
 
 # Bus rows from the bottom; outa and outb sit either side of clkl, between the two supplies,
 # and op and on are kept apart
 set bus_order {vss outa clkl outb vdd ta op vbn on tb}
+
+# The preamp outputs must recover within the 2 ns between S's return to inp and the next
+# evaluation, so their trunks and bus rows get extra room from their neighbours.
+set spaced_nets {op on}
+set extra_space 120
 
 # The preamp's pole capacitors sit over the loads on metal 3 and 4, bottom plate on vss.
 set pole_caps {preamp.xcon preamp.xcop}
@@ -135,6 +145,7 @@ set trunk_pitch 128
 set bus_pitch 140
 set channel_margin 160
 set device_gap 100
+set well_gap 240
 set row_gap 100
 
 proc u {microns} {
@@ -190,7 +201,7 @@ load roltrim_core
 snap internal
 box values 0 0 0 0
 
-# Expand the finger and stripe shorthands and look up sizes
+# Finger and stripe shorthands: {24 INSTANCE} and {alternate NET NET}
 proc expand_fingers {fingers} {
     if {[llength $fingers] == 2 && [string is integer [lindex $fingers 0]]} {
         return [lrepeat [lindex $fingers 0] [lindex $fingers 1]]
@@ -275,11 +286,18 @@ foreach {row devices} $device_rows {
     }
 }
 
+# Devices in a row share guard ring sides when they are equally tall and on one supply;
+# otherwise they stand apart, further where a well meets the substrate taps
+proc ring_gap {a b} {
+    global device_gap well_gap
+    return [expr {[lindex $a 1] eq [lindex $b 1] ? $device_gap : $well_gap}]
+}
+
 # Rows: describe and generate every device, then learn each row's size
 foreach {row devices} $device_rows {
     set width 0
     set height 0
-    set last_height {}
+    set last_key {}
     set row_devices($row) {}
     foreach {name fingers stripes options} $devices {
         set d [describe $name $fingers $stripes $options]
@@ -291,10 +309,11 @@ foreach {row devices} $device_rows {
         dict set d fingers [expand_fingers $fingers]
         set device($name) $d
         lappend row_devices($row) $name
-        if {$width > 0 && $fy2 - $fy1 != $last_height} {incr width $device_gap}
+        set key [list [expr {$fy2 - $fy1}] [dict get $d body]]
+        if {$width > 0 && $key ne $last_key} {incr width [ring_gap $last_key $key]}
         incr width [expr {$fx2 - $fx1}]
         set height [expr {max($height, $fy2 - $fy1)}]
-        set last_height [expr {$fy2 - $fy1}]
+        set last_key $key
     }
     set row_size($row) [list $width $height]
 }
@@ -370,8 +389,10 @@ set x 0
 for {set k 0} {$k < $channel_count} {incr k} {
     set x [expr {$x + $channel_margin}]
     foreach net $channel_nets($k) {
+        if {$net in $spaced_nets} {incr x $extra_space}
         set trunk_x($k,$net) [expr {$x + $trunk_width / 2}]
         set x [expr {$x + $trunk_pitch}]
+        if {$net in $spaced_nets} {incr x $extra_space}
     }
     set x [expr {$x - $trunk_pitch + $trunk_width + $channel_margin}]
     if {$k < [llength $column_order]} {
@@ -389,30 +410,35 @@ proc add_contact {row net kind x ylo yhi} {
 }
 
 proc place_row {row x0 y0 rail} {
-    global row_devices device row_contacts device_gap
+    global row_devices device row_contacts strap_pitch
     set row_contacts($row) {}
     set x $x0
     set names $row_devices($row)
 
-    # devices of equal height share guard ring sides; the others stand apart, each ring
-    # group with its own rail contact
+    # each group of shared guard rings gets its own rail contact
     set groups {}
     set group {}
-    set last_height {}
+    set last_key {}
     foreach name $names {
         lassign [dict get $device($name) rects fixed] fx1 fy1 fx2 fy2
-        if {[llength $group] && $fy2 - $fy1 != $last_height} {
-            lappend groups $group
+        set key [list [expr {$fy2 - $fy1}] [dict get $device($name) body]]
+        if {[llength $group] && $key ne $last_key} {
+            lappend groups [list $last_key $group]
             set group {}
         }
         lappend group $name
-        set last_height [expr {$fy2 - $fy1}]
+        set last_key $key
     }
-    lappend groups $group
+    lappend groups [list $last_key $group]
     set rail_sides {}
-    foreach group $groups {
+    set gaps {}
+    set previous {}
+    foreach entry $groups {
+        lassign $entry key group
         if {$rail ne "right"} {dict lappend rail_sides [lindex $group 0] left}
         if {$rail ne "left"} {dict lappend rail_sides [lindex $group end] right}
+        if {$previous ne ""} {dict set gaps [lindex $group 0] [ring_gap $previous $key]}
+        set previous $key
     }
 
     foreach name $names {
@@ -420,7 +446,7 @@ proc place_row {row x0 y0 rail} {
         set rects [dict get $d rects]
         set options [dict get $d options]
         lassign [dict get $rects fixed] fx1 fy1 fx2 fy2
-        if {$x > $x0 && [lsearch -exact [lmap g $groups {lindex $g 0}] $name] >= 0} {incr x $device_gap}
+        if {[dict exists $gaps $name]} {incr x [dict get $gaps $name]}
         box values $x $y0 $x $y0
         getcell [dict get $d cell]
         identify $name
@@ -453,6 +479,11 @@ proc place_row {row x0 y0 rail} {
                 lappend xs $xc
                 set ylo [expr {$dy + $cy1 + 20}]
                 set yhi [expr {$dy + $cy2 - 20}]
+                # keep straps 0.3 um clear of the gate contact rows where the stripe is long
+                if {$yhi - $ylo >= 2 * 60 + 2 * $strap_pitch} {
+                    incr ylo 60
+                    incr yhi -60
+                }
                 if {[dict exists $extend $net]} {
                     # a stripe lengthened above the diffusion, where there is no gate contact
                     set m1top [expr {$dy + $cy2 + 12}]
@@ -551,8 +582,11 @@ foreach column $column_order {
             continue
         }
         set x $column_x($column)
+        set spare [expr {$column_width($column) - [lindex $row_size($row) 0]}]
         if {[dict exists $spec mirror]} {
-            set x [expr {$x + ($column_width($column) - [lindex $row_size($row) 0]) / 2}]
+            incr x [expr {$spare / 2}]
+        } elseif {[dict exists $spec align]} {
+            incr x $spare
         }
         place_row $row $x $y [dict get $spec rail]
         set row_column($row) $column
@@ -754,8 +788,10 @@ foreach net [concat $bus_order [lsort [array names net_channels]]] {
 }
 set bus_y [expr {$cell_height + 200}]
 foreach net $bus_nets {
+    if {$net in $spaced_nets} {incr bus_y $extra_space}
     set bus_row($net) $bus_y
     incr bus_y $bus_pitch
+    if {$net in $spaced_nets} {incr bus_y $extra_space}
 }
 
 foreach key [array names trunk_ys] {
