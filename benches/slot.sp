@@ -31,8 +31,16 @@ vshc share_c 0 0
 * preset charging branch off
 vcharge charge 0 0
 
-xdut vdd 0 inp inn inn ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out
-+ roltrim_analog
+* analog blocks, wired as in the analog top with vss on ground and vcal on inn
+* The blocks are placed here rather than through roltrim_analog, because probes of the
+* extracted core's inner nets are mapped only for a core at the top level.
+xcore vdd 0 inp inn inn ibias vbnc vcas vmid hold injf injc clkl sel selb pre preb upbf parkf
++ shf shfb upbc parkc shc shcb outa outb roltrim_core
+xcaps 0 hold injf injc vmid roltrim_caps
+xbias vdd 0 ibias vbnc vcas vmid roltrim_bias
+xdrv vdd 0 clk sel_cal preset up_f park_f share_f up_c park_c share_c clkl sel selb pre preb
++ upbf parkf shf shfb upbc parkc shc shcb roltrim_drive
+xsr vdd 0 outa outb out roltrim_sr
 
 * reltol is tightened because the error sought is microvolts between two
 * nodes near 0.9 V.
@@ -45,7 +53,7 @@ set num_threads=1
 alter vinp dc = 0.9
 ac lin 1 1k 1k
 set acplot = $curplot
-let gain = mag(v(xdut.xcore.op) - v(xdut.xcore.on))
+let gain = mag(v(xcore.op) - v(xcore.on))
 
 * reference run with balanced inputs
 * The preamp output is read against a run with the same clock, preset and S
@@ -53,7 +61,7 @@ let gain = mag(v(xdut.xcore.op) - v(xdut.xcore.on))
 tran 10p 22.2n 0 10p
 set referenceplot = $curplot
 let half = v(vdd)[0]/2
-let outputs = v(xdut.xcore.op) - v(xdut.xcore.on)
+let outputs = v(xcore.op) - v(xcore.on)
 let calibration_time = -1
 let outputs_then = 1
 meas tran calibration_time when v(clk)=half rise=1 td=21.9n
@@ -67,8 +75,8 @@ end
 alter vinp dc = 0.95
 tran 10p 22.2n 0 10p
 let half = v(vdd)[0]/2
-let gates = v(xdut.xcore.xpre.gp) - v(xdut.xcore.xpre.gn)
-let outputs = v(xdut.xcore.op) - v(xdut.xcore.on)
+let gates = v(xcore.xpre.gp) - v(xcore.xpre.gn)
+let outputs = v(xcore.op) - v(xcore.on)
 
 let select_time = -1
 let calibration_time = -1

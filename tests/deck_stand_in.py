@@ -9,21 +9,30 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
+def logical_lines(text):
+    """Deck lines with their continuation lines joined on."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def synthetic_deck(bench, dut, parameters, replace=None):
-    """The bench's deck with roltrim_analog swapped for a behavioural stand-in."""
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    """The bench's deck with its analog blocks swapped for a behavioural stand-in."""
     kept = []
-    skipping = False
-    for line in lines:
+    blocks = 0
+    for line in logical_lines((ROOT / "benches" / bench).read_text()):
         if line.startswith(".include"):
             continue
-        if line.startswith("xdut "):
-            skipping = True
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].startswith("roltrim_"):
+            blocks += 1
             continue
-        if skipping and line.startswith("+"):
-            continue
-        skipping = False
         kept.append(line)
+    assert blocks, f"{bench} instantiates no roltrim block"
     text = "\n".join(kept) + "\n"
     for pattern, new in (replace or {}).items():
         text, count = re.subn(pattern, new, text, flags=re.M)
