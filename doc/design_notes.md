@@ -104,7 +104,7 @@ Figures come from `signoff run signoff/core.toml` and from `signoff sim` on the 
 | Drift at fast, vos = +20 mV (limit 0.3 mV) | -0.061 mV |
 | Planted fault, pole capacitor plates shorted | caught by LVS |
 
-The core row's limit is the specification's 1.5 ns decision time less the 0.2 ns that the clock buffer and the SR latch are each budgeted. The whole path took 0.85 ns at slow on the schematic. The drawn core adds about 0.27 ns, mostly through the latch outputs (14 fF of wiring each) and clkl (23 fF). The fine step grows because injf carries 2.5 fF of wiring, which adds to the 5.1 fF that the range bench finds on the schematic. The fine-step figure comes from a copy of the range bench, not kept in the project, whose probes name the trim tails by their flat extracted names (see the open points).
+The core row's limit is the specification's 1.5 ns decision time less the 0.2 ns that the clock buffer and the SR latch are each budgeted. The whole path took 0.85 ns at slow on the schematic. The drawn core adds about 0.27 ns, mostly through the latch outputs (14 fF of wiring each) and clkl (23 fF). The fine step grows because injf carries 2.5 fF of wiring, which adds to the 5.1 fF that the range bench finds on the schematic. The fine-step figure comes from a copy of the range bench, not kept in the project, whose probes name the trim tails by their flat extracted names.
 
 ### Failures met while drawing
 
@@ -140,6 +140,13 @@ A Tcl error leaves Magic at its prompt, and it exits 0 at the end of input. The 
 
 ### Open points
 
-- The range and slot benches probe nets two levels into the core (`xdut.xcore.xtrim.ta`, `xdut.xcore.xpre.gp`). signoff translates such probes only for a cell instantiated at the deck's top level, so with the core drawn these two benches stop with "no such vector". Building their circuits from the block subcircuits, with roltrim_core at the deck's top level, would let the probes reach the extracted nets.
 - The first decision after S returns to inp has little margin even on the schematic. A bench that ties vcal to inn and alternates the input by 1 mV (a copy of the core bench with a calibration slot, not kept in the project) reads op - on at that sampling edge as -0.33 mV at tt, -0.72 mV at slow and -1.35 mV at fast, where -6 to -7 mV is the settled value. On the final drawing it reads +4.0, +3.1 and +1.6 mV. The trim bench, whose vcal has its own 1 kOhm source, makes no wrong decision at any corner that was run (table above), but the case needs more time between S's return and the next evaluation, or a dummy whose far side sees the same source as S, before it can be called safe.
 - The trim runs with unequal source impedances, the warm reset, the mismatch seeds and the power run were not repeated on the drawn core, nor were trim at tt with vos = -20 mV and fs with vos = +20 mV.
+
+## Range and slot benches on the drawn core
+
+### Core probes lost inside the analog top
+The range and slot benches used to instantiate roltrim_analog and probe the core through it (`v(xdut.xcore.xpre.gp)`). signoff maps a probe of an inner net onto its flat extracted name (`xpre/gp` becomes `xpre_gp`) only for a core placed at the deck's top level, so on the drawn core both benches stopped with "no such vector". They now place the five blocks themselves, wired as in the analog top with vss on ground, and probe `v(xcore.xpre.gp)`, which reaches `xcore.xpre_gp` on the extracted core. The decision bench probes only op and on, which keep their names in the flat netlist, and still uses roltrim_analog. When the analog top gains a pin, the instance lines of the range and slot benches must follow it.
+
+### Extracted core that does not match its schematic
+When the preamp schematic gained the cascode gate diode (xcr) and its decoupling capacitor (xcvc) ahead of the drawing, `signoff sim` still simulated the extracted core, but its nets were named by their layout coordinates (`net_64_675_0_785`). No probe then reaches a net, the range bench stops at the operating point with a singular matrix at `xcore.op`, and the slot bench stops with "no such vector". `signoff extract signoff/core.toml roltrim_core` shows the mismatch in two seconds, so we run it before any extracted bench after a schematic change.
