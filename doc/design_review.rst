@@ -87,3 +87,126 @@ sign-off run, its figure is in the README.
      - Every flop but the slot counter is clock-gated, and the slot counter is Gray-coded.
      - ``power`` row at tt, whose bench prints the controller's share from its own supply. The
        flow's report_power comes with the flow and is pending.
+
+Second round
+------------
+
+The second round ran cases on the first cut on transistors (schematic netlists, copies of the
+trim bench) and read its waveforms. S1 to S3 came from the plan alone, S4 to S6 from the range,
+noise and decision runs, and S7 to S9 from a further reading of the fixes for S1 and S2 with
+short transients of the bias, memory and preamp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Power-up at slow with the hold and vmid at 0 V and rst_n low for 16 clocks. The search
+       ran against a vmid that was still charging, ready rose after 0.8 us, and 3.5 us later
+       the trip point was still beyond -40 mV. The trim bench waited 1.5 us in reset before
+       its first clock, which hid this.
+     - high
+     - A counted preset after rst_n rises, with a charging branch for vmid during its first
+       part (S7). The trim bench starts from power-up with every node at 0 V, the clock running
+       and rst_n low for exactly 16 clocks.
+     - Every ``residual_offset`` and ``function`` row, now from power-up;
+       ``residual_offset_warm_reset`` at slow and fast.
+   * - S2
+     - 10 Ohm on inp and 2 kOhm on inn with vcal on inn: residual -0.53 mV at fast. The latch
+       kicks op and on in common mode, the input pair's overlap carries it onto the gates, and
+       with unequal source impedances it becomes an offset that calibration cannot see.
+     - high
+     - A cascode on the input pair (20/0.3 lvt), its gate set by a long lvt diode from the
+       preamp tail and held by a 0.5 pF capacitor. The offset fell to at most 0.056 mV on the
+       schematic at any corner, either way round.
+     - ``residual_offset_source_inp`` and ``residual_offset_source_inn`` at every corner, each
+       with a stretch row of 0.2 mV.
+   * - S3
+     - Steady 50 mV on inp through the background could let the controller take the next
+       input decision for the calibration decision if it sampled out late.
+     - checked
+     - The controller samples out at the falling edge that ends the evaluation. The decision
+       bench prints the earliest and latest out delay from the clock pin at 1 mV and 50 mV
+       overdrive, which set the flow's input delays on dec.
+     - ``residual_offset_steady_input`` at slow and fast; the flow's slack rows (pending).
+   * - S4
+     - Below a hold of about 0.45 to 0.52 V an up step moves the trim back by 1 to 2 uV, past
+       the lower knee of the characteristic.
+     - low
+     - None in the circuit. It lies within 0.03 mV of the saturated trim.
+     - The model carries the measured characteristic and the logic bench covers a trim beyond
+       the range (both pending).
+   * - S5
+     - Between holds of 0.7 and 1.2 V the fine step departs from a (Vr - Vh) by up to 16% at
+       fast, from the share gates' channel charge, so a model with a alone misses its row.
+     - medium
+     - The model takes a from the capacitances and the injection term e for each direction from
+       a share with no gap at the same corner, never fitted to the steps it is compared with.
+     - ``model_fine_step`` (pending with the model).
+   * - S6
+     - The noise estimate was 230 uV at fast, and a cascode for S2 adds its own noise.
+     - medium
+     - The latch input pair went from 12 to 20 um, which lowers the latch term more than the
+       cascode adds.
+     - ``noise`` at every corner, with the cascode printed as its own contribution.
+   * - S7
+     - With the preset closed, the 5 uA vmid branch charges the hold and the vmid filter
+       together, 19 pF, and settles within 1 mV only after 6.9 us at slow.
+     - high
+     - A charging branch of 16 mirror units into a diode stack 16 times wider runs during the
+       first 256 clocks of a 384-clock preset and is off for the last 128.
+     - Trim rows from power-up; ``residual_offset_warm_reset``.
+   * - S8
+     - A preset of 1,750 clocks would make a trim run about 315 CPU seconds at tt and the power
+       run ten times longer.
+     - high
+     - The charging branch keeps the count at 384 clocks. The power bench synthesises the
+       controller with an 8-clock preset, which only delays the background it measures.
+     - CI wall time in the README.
+   * - S9
+     - A cascode biased from vbnc puts the input pair in triode, and at the ends of the trim
+       range the cascode keeps only tens of millivolts, so a range read from op - on comes
+       from a compressed stage.
+     - medium
+     - The cascode gate tracks the tail (S2). The range bench reads the range where op equals
+       on and prints the tail, pair and cascode margins at both ends.
+     - ``trim_range_up`` and ``trim_range_down`` at every corner.
+
+The same second reading raised three cases, found from the plan and the specification without
+simulation. Each was checked on the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - After a reset of 16 clocks at slow from 0 V, ready can rise with the trim several
+       millivolts off, because the hold and vmid have not reached the trim centre. A bench that
+       starts from the operating point in reset passes.
+     - high
+     - Held. Fixed as S1 and S7.
+     - As S1.
+   * - C2
+     - If the controller sampled out on the next rising edge, it could take the decision on
+       inp for the calibration decision, and the trim would walk to its end with a steady
+       input. Co-simulation has no clock-tree delay.
+     - high
+     - Did not hold in co-simulation, since out is sampled at the falling edge that ends the
+       evaluation (S3). The flow's input delays come from the decision bench's out delays.
+     - As S3.
+   * - C3
+     - Unequal source impedances turn the latch's kickback into an offset that calibration does
+       not see, and benches with 1 kOhm on every input hide it.
+     - high
+     - Held, with -0.53 mV at fast. Fixed as S2.
+     - As S2.
