@@ -51,7 +51,8 @@ set device_rows {
 
     P1 {tailb {24 preamp.xtb} {alternate vss tailb} {}}
     P2 {tailc {24 preamp.xtc} {alternate tailb tail} {}}
-    P3 {pair {- preamp.xinp preamp.xinp preamp.xinn preamp.xinn preamp.xinn preamp.xinn preamp.xinp preamp.xinp -}
+    P3 {casbias {preamp.xcr} {tail vcas} {topc 0 extend {vcas 0.5} set_y_to_guard 0.6}}
+    P4 {pair {- preamp.xinp preamp.xinp preamp.xinn preamp.xinn preamp.xinn preamp.xinn preamp.xinp preamp.xinp -}
             {tail tail dn tail dp tail dp tail dn tail tail} {pads {gp top gn bottom}}
         casn {preamp.xcan preamp.xcan} {dn on dn} {}
         casp {preamp.xcap preamp.xcap} {dp op dp} {}}
@@ -62,8 +63,8 @@ set device_rows {
 
     L1 {tla {latch.xtail} {vss s} {}
         tlb {latch.xtail} {s vss} {}}
-    L2 {in1 {latch.xin1} {x s} {}
-        in2 {latch.xin2} {s y} {}}
+    L2 {in1 {latch.xin1 latch.xin1} {s x s} {}
+        in2 {latch.xin2 latch.xin2} {s y s} {}}
     L3 {n1 {latch.xn1} {x outa} {}
         n2 {latch.xn2} {outb y} {}}
     L4 {r3 {latch.xr3} {vdd x} {}
@@ -96,11 +97,15 @@ set device_rows {
 # Nets listed under left leave the column to the channel on its left, the others to the
 # channel on its right. rail is the side on which the guard rings meet their supply,
 # order fixes the trunks of the channel on the column's right, align right pushes the
-# rows against that channel (the memory switches, to keep the injection nets short), and
-# top raises the column to meet the bus.
+# rows against that channel (the memory switches, to keep the injection nets short), push
+# does the same for the rows it lists, and top raises the column to meet the bus.
 #
 # Switch S and its dummy stand in rows of their own, each an NMOS and a PMOS device side by
 # side, so that gp and gn see the same wiring.
+#
+# The cascode diode is 0.42 um wide, too short for its ring's vss strap to pass the pair's
+# gate contact rows, so it has a row of its own under the pair, against the channel where
+# tail and vcas run.
 #
 # The latch is a mirror column: each row is an x-side device and its y-side twin, and every
 # contact leaves on its own half's side, so the two halves see the same wiring. The trunks
@@ -109,7 +114,7 @@ set device_rows {
 
 set columns {
     S  {rows {S1 S2} left {inp inn vcal sel selb vss vdd} rail left top 1}
-    P  {rows {P1 P2 P3} left {gp gn vss} rail left top 1
+    P  {rows {P1 P2 P3 P4} left {gp gn vss} rail left top 1 push {P3}
         order {tail dn tailb dp vbnc op vbn on vcas}}
     R  {rows {R1} left {} rail right
         order {tb on ta op vss clkl vdd outb outa x}}
@@ -129,9 +134,21 @@ set bus_order {vss outa clkl outb vdd ta op vbn on tb}
 set spaced_nets {op on}
 set extra_space 120
 
-# The preamp's pole capacitors sit over the loads on metal 3 and 4, bottom plate on vss.
-set pole_caps {preamp.xcon preamp.xcop}
-set cap_column R
+# MIM capacitors on metal 3 and 4 over a column, bottom plate on vss, stacked down from the
+# column's top or from the foot of the row named: the preamp's pole capacitors over the loads,
+# and the cascode gate's decoupling under the cascodes, over the tails and the cascode diode,
+# where no signal strap of the preamp runs beneath it.
+set capacitors {
+    R {} {preamp.xcon preamp.xcop}
+    P P4 {preamp.xcvc}
+}
+
+# inner nets that benches probe, by instance
+set probed_nets {
+    "" {op on}
+    xpre {tail dn dp gp gn}
+    xtrim {ta tb}
+}
 
 set ports {vdd vss inp inn vcal vbn vbnc vcas vmid hold injf injc clkl sel selb
     pre preb upbf parkf shf shfb upbc parkc shc shcb outa outb}
@@ -585,11 +602,12 @@ foreach column $column_order {
         set spare [expr {$column_width($column) - [lindex $row_size($row) 0]}]
         if {[dict exists $spec mirror]} {
             incr x [expr {$spare / 2}]
-        } elseif {[dict exists $spec align]} {
+        } elseif {[dict exists $spec align] || ([dict exists $spec push] && $row in [dict get $spec push])} {
             incr x $spare
         }
         place_row $row $x $y [dict get $spec rail]
         set row_column($row) $column
+        set row_y($row) $y
         incr y [expr {[lindex $row_size($row) 1] + $row_gap}]
     }
     set column_top($column) $y
@@ -734,45 +752,93 @@ foreach key [array names jumper_ys] {
     paint_box m3 [expr {$x - 34}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] [expr {$x + 34}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
 }
 
-# Pole capacitors over the loads: top plate to op or on on the left, bottom plate to vss on the right
-set column $cap_column
-set center_x [expr {$column_x($column) + $column_width($column) / 2}]
-set top [expr {$column_top($column) - 100}]
-foreach inst $pole_caps {
-    set params $size($inst)
-    set top_net [lindex [dict get $params nodes] 0]
-    set bottom_net [lindex [dict get $params nodes] 1]
-    lassign [generate [dict get $params model] [list w [dict get $params w] l [dict get $params l]]] cell rects
-    set plate {}
-    foreach rect [dict get $rects metal3] {
-        if {$plate eq ""} {set plate $rect}
-        set plate [list [expr {min([lindex $plate 0], [lindex $rect 0])}] [expr {min([lindex $plate 1], [lindex $rect 1])}] \
-            [expr {max([lindex $plate 2], [lindex $rect 2])}] [expr {max([lindex $plate 3], [lindex $rect 3])}]]
+# Capacitors: the top plate's metal 4 runs to its trunk on one side of the column and the
+# bottom plate's via strip to the other. The generator puts the via strip on the right, so a
+# capacitor whose top plate's trunk is on the right is mirrored. Each bar leaves its plate as
+# near its trunk's straps as the plate allows, so that the trunk grows little, and clear of
+# the bars already drawn.
+set m4_bars {}
+proc m4_bar {x1 x2 lo hi ys} {
+    global m4_bars bus_pitch
+    lassign [lsort -integer [list $x1 $x2]] x1 x2
+    set prefer [expr {min(max(($lo + $hi) / 2, [tcl::mathfunc::min {*}$ys]), [tcl::mathfunc::max {*}$ys])}]
+    set prefer [expr {min(max($prefer, $lo), $hi)}]
+    for {set step 0} {$step <= $hi - $lo} {incr step 2} {
+        foreach y [list [expr {$prefer - $step}] [expr {$prefer + $step}]] {
+            if {$y < $lo || $y > $hi} continue
+            set free 1
+            foreach bar $m4_bars {
+                lassign $bar a b c
+                if {$x1 < $b + 60 && $a < $x2 + 60 && abs($y - $c) < $bus_pitch} {set free 0}
+            }
+            if {$free} {
+                lappend m4_bars [list $x1 $x2 $y]
+                paint_box m4 $x1 [expr {$y - 40}] $x2 [expr {$y + 40}]
+                return $y
+            }
+        }
     }
-    lassign $plate mx1 my1 mx2 my2
-    lassign [dict get $rects fixed] fx1 fy1 fx2 fy2
-    set dx [expr {$center_x - ($mx1 + $mx2) / 2}]
-    set dy [expr {$top - $my2}]
-    box values [expr {$dx + $fx1}] [expr {$dy + $fy1}] [expr {$dx + $fx1}] [expr {$dy + $fy1}]
-    getcell $cell
-    identify [string map {. _} $inst]
-    set cy [expr {$dy + ($my1 + $my2) / 2}]
+    error "no room for a metal-4 bar from [expr {$x1 / 200.0}] to [expr {$x2 / 200.0}] um"
+}
 
-    lassign [lindex [dict get $rects mimcapcontact] 0] cx1
-    set channel [column_index $column]
-    set tx $trunk_x($channel,$top_net)
-    paint_box m4 [expr {$tx - 40}] [expr {$cy - 40}] [expr {$dx + $cx1 + 40}] [expr {$cy + 40}]
-    paint_box via3 [expr {$tx - 32}] [expr {$cy - 32}] [expr {$tx + 32}] [expr {$cy + 32}]
-    lappend trunk_ys($channel,$top_net) $cy
+foreach {column below instances} $capacitors {
+    set center_x [expr {$column_x($column) + $column_width($column) / 2}]
+    set top [expr {($below eq "" ? $column_top($column) : $row_y($below)) - 100}]
+    set left [column_index $column]
+    set right [expr {$left + 1}]
+    foreach inst $instances {
+        set params $size($inst)
+        set top_net [lindex [dict get $params nodes] 0]
+        set bottom_net [lindex [dict get $params nodes] 1]
+        if {[info exists trunk_x($left,$top_net)] && [info exists trunk_x($right,$bottom_net)]} {
+            set sign 1
+            set top_channel $left
+            set bottom_channel $right
+        } elseif {[info exists trunk_x($right,$top_net)] && [info exists trunk_x($left,$bottom_net)]} {
+            set sign -1
+            set top_channel $right
+            set bottom_channel $left
+        } else {
+            error "$inst: no trunks of $top_net and $bottom_net on opposite sides of column $column"
+        }
+        lassign [generate [dict get $params model] [list w [dict get $params w] l [dict get $params l]]] cell rects
+        set plate {}
+        foreach rect [dict get $rects metal3] {
+            if {$plate eq ""} {set plate $rect}
+            set plate [list [expr {min([lindex $plate 0], [lindex $rect 0])}] [expr {min([lindex $plate 1], [lindex $rect 1])}] \
+                [expr {max([lindex $plate 2], [lindex $rect 2])}] [expr {max([lindex $plate 3], [lindex $rect 3])}]]
+        }
+        lassign $plate mx1 my1 mx2 my2
+        lassign [dict get $rects fixed] fx1 fy1 fx2 fy2
 
-    lassign [lindex [dict get $rects via3] 0] vx1
-    incr channel
-    set tx $trunk_x($channel,$bottom_net)
-    paint_box m4 [expr {$dx + $vx1}] [expr {$cy - 40}] [expr {$tx + 40}] [expr {$cy + 40}]
-    paint_box via3 [expr {$tx - 32}] [expr {$cy - 32}] [expr {$tx + 32}] [expr {$cy + 32}]
-    lappend trunk_ys($channel,$bottom_net) $cy
+        # a point x of the cell lands at dx + sign * x
+        set dx [expr {$center_x - $sign * ($mx1 + $mx2) / 2}]
+        set dy [expr {$top - $my2}]
+        if {$sign > 0} {
+            box values [expr {$dx + $fx1}] [expr {$dy + $fy1}] [expr {$dx + $fx1}] [expr {$dy + $fy1}]
+            getcell $cell
+        } else {
+            box values [expr {$dx - $fx2}] [expr {$dy + $fy1}] [expr {$dx - $fx2}] [expr {$dy + $fy1}]
+            getcell $cell h
+        }
+        identify [string map {. _} $inst]
 
-    set top [expr {$my1 + $dy - 300}]
+        lassign [lindex [dict get $rects mimcapcontact] 0] cx1 cy1 cx2 cy2
+        set tx $trunk_x($top_channel,$top_net)
+        set y [m4_bar [expr {$tx - $sign * 40}] [expr {$dx + $sign * ($cx1 + 40)}] \
+            [expr {$dy + $cy1 + 40}] [expr {$dy + $cy2 - 40}] $trunk_ys($top_channel,$top_net)]
+        paint_box via3 [expr {$tx - 32}] [expr {$y - 32}] [expr {$tx + 32}] [expr {$y + 32}]
+        lappend trunk_ys($top_channel,$top_net) $y
+
+        lassign [lindex [dict get $rects via3] 0] vx1 vy1 vx2 vy2
+        set tx $trunk_x($bottom_channel,$bottom_net)
+        set y [m4_bar [expr {$dx + $sign * $vx1}] [expr {$tx + $sign * 40}] \
+            [expr {$dy + $vy1 + 40}] [expr {$dy + $vy2 - 40}] $trunk_ys($bottom_channel,$bottom_net)]
+        paint_box via3 [expr {$tx - 32}] [expr {$y - 32}] [expr {$tx + 32}] [expr {$y + 32}]
+        lappend trunk_ys($bottom_channel,$bottom_net) $y
+
+        set top [expr {$my1 + $dy - 300}]
+    }
 }
 
 # Nets with trunks in more than one channel meet on a metal-4 bus above the columns
@@ -815,26 +881,40 @@ foreach net $bus_nets {
     paint_box m4 [expr {[tcl::mathfunc::min {*}$xs] - 40}] [expr {$y - 40}] [expr {[tcl::mathfunc::max {*}$xs] + 40}] [expr {$y + 40}]
 }
 
-# Port labels, on the bus where there is one, else on the trunk's top end
-set index 0
-foreach net $ports {
-    incr index
+# Labels, on the bus where there is one, else on the trunk's top end
+proc label_net {net text} {
+    global bus_row net_channels trunk_x trunk_span
     if {[info exists bus_row($net)]} {
         set channel [lindex [lsort -integer $net_channels($net)] 0]
         set x [expr {$trunk_x($channel,$net) - 40}]
         set y $bus_row($net)
         box values $x [expr {$y - 40}] [expr {$x + 80}] [expr {$y + 40}]
-        label $net c m4
+        label $text c m4
     } elseif {[info exists net_channels($net)]} {
         set channel [lindex $net_channels($net) 0]
         set x $trunk_x($channel,$net)
         set y [lindex $trunk_span($channel,$net) 1]
         box values [expr {$x - 34}] [expr {$y - 80}] [expr {$x + 34}] $y
-        label $net c m3
+        label $text c m3
     } else {
-        error "port $net has no wire"
+        error "$net has no wire"
     }
+}
+
+set index 0
+foreach net $ports {
+    incr index
+    label_net $net $net
     port make $index
+}
+
+# Inner nets that benches probe are labelled with their schematic names, which they would
+# otherwise keep only while the layout matches the schematic. Magic refuses a slash in a
+# label, and the extracted netlist writes xpre/tail as xpre_tail, so the labels take that form.
+foreach {instance nets} $probed_nets {
+    foreach net $nets {
+        label_net $net [expr {$instance eq "" ? $net : "${instance}_$net"}]
+    }
 }
 
 select clear

@@ -77,9 +77,9 @@ The devices stand in six columns with a channel of metal-3 trunks between neighb
 | Column | Contents |
 |---|---|
 | S | switch S in one row and its dummy in the row below, each an NMOS and a PMOS device side by side, drawn alike |
-| P | the two tails of 24 fingers each, and above them the input pair with the cascodes beside it |
+| P | the two tails of 24 fingers each, the cascode diode in a row of its own, and above them the input pair with the cascodes beside it, with the cascode gate's decoupling capacitor over the tails and the diode on metal 3 and 4 |
 | R | the two loads side by side, the degeneration resistor next to them, and the two pole capacitors over them on metal 3 and 4 |
-| L | the latch, mirrored device by device about its axis |
+| L | the latch, mirrored device by device about its axis, with each input device folded into two fingers around its drain |
 | T | the memory NMOS switches, the trim tails and the trim pair |
 | M | the memory PMOS switches |
 
@@ -87,24 +87,29 @@ The input pair is one diffusion of ten fingers in the order D A A B B B B A A D.
 
 hold, vmid, injf and injc have the channel between T and M to themselves. The share, reset and preset gates leave the switches on their other sides, so no control line runs beside the hold or injection trunks, and the memory switches are pushed against that channel to keep injf short. In the latch each half runs its contacts to the channel on its own side, the trunks on the two sides are ordered as mirror images, and s is joined by a short metal-3 jumper on the axis. clkl runs between the vdd and vss trunks, away from op and on, and op and on get extra room on their trunks and bus rows. Every port is labelled on metal in the top cell, on its bus row or at the top of its trunk.
 
+The cascode diode (xcr, 0.42/1.7) stands just below the input pair, in the pair's column and on the same substrate, pushed against the channel where the tail and vcas trunks run. Its 0.5 pF capacitor (xcvc) is mirrored so that its top plate faces the vcas trunk and its bottom plate the vss trunk on the column's other side. It lies below the pair row, over the tails and the diode, because over the pair and the cascodes its vss plate added 0.6 to 0.8 fF to each of gp, gn, op and on (Magic's extraction of the two placements). Each capacitor's metal-4 bar leaves its plate near the straps already on its trunk, so the vcas trunk grows only to the capacitor's top edge.
+
+The inner nets that the benches probe (op, on, and xpre_tail, xpre_dn, xpre_dp, xpre_gp, xpre_gn, xtrim_ta and xtrim_tb) are labelled in the top cell as well. When the layout matches, the extracted netlist takes every name from the schematic, and the labels only matter when it does not (under a layout fault).
+
 ### Results
 
-Figures come from `signoff run signoff/core.toml` and from `signoff sim` on the extracted core (capacitance only). The other blocks are schematic in every run.
+Figures come from `signoff run signoff/core.toml` and from `signoff sim` on the extracted core (capacitance only). The other blocks are schematic in every run. The rows marked "earlier drawing" were run before the cascode diode and its capacitor were added and the latch pair was folded, and have not been repeated since.
 
 | Item | Result |
 |---|---|
-| Cell | 101 x 47 um (4663 um2 as signoff measures it) |
+| Cell | 102 x 47 um (4709 um2 as signoff measures it) |
 | DRC, kit KLayout deck and Magic | no violation |
 | LVS | match |
-| Wiring capacitance, all nets | 420 fF |
-| Latch decision from clkl at 1 mV, 2 kOhm on inp and 10 Ohm on inn (limit 1.1 ns) | 0.28 ns at tt, 0.56 ns at slow, 0.25 ns at fast |
-| Decision time at 1 mV, slow (limit 1.5 ns) | 1.11 ns at od = +1 mV, 1.01 ns at od = -1 mV |
-| Fine step at fast (limit 0.2 mV) | 0.132 mV (0.091 mV on the schematic) |
-| Trim, vos = +-20 mV, at tt (+20 only), slow, fast, sf and fs (-20 only) | residual within +-0.093 mV, no wrong decision in 57 at any of them |
-| Drift at fast, vos = +20 mV (limit 0.3 mV) | -0.061 mV |
-| Planted fault, pole capacitor plates shorted | caught by LVS |
+| Wiring capacitance, all nets | 471 fF, of which 30 fF lies between vcas and vss around the vcas capacitor |
+| Latch decision from clkl at 1 mV, 2 kOhm on inp and 10 Ohm on inn (limit 1.1 ns) | 0.28 ns at tt, 0.52 ns at slow, 0.24 ns at fast |
+| Decision time at 1 mV, slow (limit 1.5 ns) | 1.08 ns at od = +1 mV, 0.96 ns at od = -1 mV |
+| Trim at tt, vos = +20 mV | residual +0.012 mV, no wrong decision in 57 |
+| Planted fault, capacitor plates shorted | caught by LVS |
+| Fine step at fast (limit 0.2 mV), earlier drawing | 0.132 mV (0.091 mV on the schematic) |
+| Trim, vos = +-20 mV, at slow, fast, sf and fs (-20 only), earlier drawing | residual within +-0.093 mV, no wrong decision in 57 at any of them |
+| Drift at fast, vos = +20 mV (limit 0.3 mV), earlier drawing | -0.061 mV |
 
-The core row's limit is the specification's 1.5 ns decision time less the 0.2 ns that the clock buffer and the SR latch are each budgeted. The whole path took 0.85 ns at slow on the schematic. The drawn core adds about 0.27 ns, mostly through the latch outputs (14 fF of wiring each) and clkl (23 fF). The fine step grows because injf carries 2.5 fF of wiring, which adds to the 5.1 fF that the range bench finds on the schematic. The fine-step figure comes from a copy of the range bench, not kept in the project, whose probes name the trim tails by their flat extracted names (see the open points).
+The core row's limit is the specification's 1.5 ns decision time less the 0.2 ns that the clock buffer and the SR latch are each budgeted. The whole path takes 0.83 ns at slow on the schematic (0.73 ns at od = -1 mV), so the drawn core adds about 0.24 ns, mostly through the latch outputs (14 and 15 fF of wiring) and clkl (23 fF). op and on carry 38 and 40 fF of wiring, and gp and gn 19 fF each. The fine step grows because injf carries 2.5 fF of wiring, which adds to the 5.1 fF that the range bench finds on the schematic. The fine-step figure comes from a copy of the range bench, not kept in the project, whose probes name the trim tails by their flat extracted names (see the open points).
 
 ### Failures met while drawing
 
@@ -138,8 +143,23 @@ A trim run at tt (vos = +20 mV) on an earlier drawing trimmed to -0.044 mV but g
 #### Magic exits 0 when the script fails
 A Tcl error leaves Magic at its prompt, and it exits 0 at the end of input. The script deletes the old GDS first, and `make layout` fails when no new one appears.
 
+#### The latch pair as one tall finger
+When the latch input devices grew from 12 to 20 um, the script drew each as one finger 20 um tall, and the latch column lifted the cell from 47 to 52 um. Each device is now two fingers of 10 um with its drain (x or y) in the middle and s on the outer stripes, which brought the cell back to 47 um and halves the drain area on x and y.
+
+#### No room for the cascode diode's rail strap
+The cascode diode was first placed at the end of the pair row. A 0.42 um device has a short guard ring, and its vss strap had to cross the pair at the height of the pair's gn contact row, so the strap placer found no room. The diode now has a row of its own below the pair.
+
+#### The vcas bar across a pole capacitor's bar
+The first vcas capacitor took its metal-4 bar at the middle of the plate, which was the height of a pole capacitor's bar in the same channel, and LVS found vcas shorted to op and on. The bar placer now keeps every capacitor bar clear of the bars already drawn (a swapped pair of coordinates in its first version also left the new plates open, which LVS reported as unmatched plates).
+
+#### Labels with a slash
+Labels named like the schematic's flat names (xpre/tail) were refused by Magic ("illegal character"), which writes a warning and goes on. The labels use the form of the extracted netlist instead (xpre_tail).
+
+#### The planted fault stopped the build
+The planted fault used to read each capacitor's bottom-plate net from the top plate's node. With the vcas capacitor, whose net has a trunk in one channel only, that slip stops the script before any GDS is written, so LVS never sees it. The fault now runs the bottom plate's bar to the top plate's trunk (a line copied from the top plate's wiring), which builds and shorts every capacitor, and LVS catches it.
+
 ### Open points
 
-- The range and slot benches probe nets two levels into the core (`xdut.xcore.xtrim.ta`, `xdut.xcore.xpre.gp`). signoff translates such probes only for a cell instantiated at the deck's top level, so with the core drawn these two benches stop with "no such vector". Building their circuits from the block subcircuits, with roltrim_core at the deck's top level, would let the probes reach the extracted nets.
-- The first decision after S returns to inp has little margin even on the schematic. A bench that ties vcal to inn and alternates the input by 1 mV (a copy of the core bench with a calibration slot, not kept in the project) reads op - on at that sampling edge as -0.33 mV at tt, -0.72 mV at slow and -1.35 mV at fast, where -6 to -7 mV is the settled value. On the final drawing it reads +4.0, +3.1 and +1.6 mV. The trim bench, whose vcal has its own 1 kOhm source, makes no wrong decision at any corner that was run (table above), but the case needs more time between S's return and the next evaluation, or a dummy whose far side sees the same source as S, before it can be called safe.
-- The trim runs with unequal source impedances, the warm reset, the mismatch seeds and the power run were not repeated on the drawn core, nor were trim at tt with vos = -20 mV and fs with vos = +20 mV.
+- The range and slot benches probe nets two levels into the core (`xdut.xcore.xtrim.ta`, `xdut.xcore.xpre.gp`). signoff translates such probes only for a cell instantiated at the deck's top level, so with the core drawn these two benches stop with "no such vector" until their circuits put roltrim_core at the deck's top level. The nets that they probe are labelled in the layout, but neither bench was run on this drawing.
+- The first decision after S returns to inp has little margin even on the schematic. A bench that ties vcal to inn and alternates the input by 1 mV (a copy of the core bench with a calibration slot, not kept in the project) reads op - on at that sampling edge as -0.33 mV at tt, -0.72 mV at slow and -1.35 mV at fast, where -6 to -7 mV is the settled value. On the drawing before the cascode diode was added it read +4.0, +3.1 and +1.6 mV, and it was not repeated on the present one. The trim bench, whose vcal has its own 1 kOhm source, makes no wrong decision at any corner that was run (table above), but the case needs more time between S's return and the next evaluation, or a dummy whose far side sees the same source as S, before it can be called safe.
+- The trim runs with unequal source impedances, the warm reset, the mismatch seeds and the power run were not repeated on the drawn core, nor were trim at tt with vos = -20 mV and fs with vos = +20 mV. On the present drawing only trim at tt with vos = +20 mV was run.
