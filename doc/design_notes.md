@@ -165,6 +165,17 @@ The planted fault used to read each capacitor's bottom-plate net from the top pl
 
 ## Range and slot benches on the drawn core
 
+The range and slot benches place the analog blocks at the deck's top level, so they run on the extracted core like every other bench. The table gives `signoff sim` figures on the present drawing, with the schematic figure in parentheses. The other blocks are schematic in both.
+
+| Corner | Range up (mV) | Range down (mV) | Fine step (mV) | Slot error (mV) |
+|---|---|---|---|---|
+| slow | 40.14 (39.83) | 45.57 (45.87) | 0.098 (0.075) | -0.00026 (-0.00006) |
+| fs | 53.14 (53.08) | 47.17 (47.41) | 0.111 (0.081) | not run |
+| sf | 60.04 (59.92) | 43.79 (44.34) | 0.100 (0.070) | -0.00021 (-0.00004) |
+| fast | 63.00 (62.99) | 46.42 (47.07) | 0.137 (0.093) | not run |
+
+The fine step grows by 30 to 48% because the range bench finds 2.5 fF more on injf (7.6 fF against 5.1 fF at fast), while the hold grows by only 0.2%. The preamp margins at the ends of the range stay within 5 mV of the schematic's, with the pair's drain-source voltage at least 0.194 V (fs) and the cascode's at least 0.226 V (sf). In the slot bench the gates settle with a time constant of 0.20 ns at slow (0.17 ns on the schematic), and the preamp's own error at the calibration edge rises from 0.030 to 0.070 mV at slow.
+
 ### Core probes lost inside the analog top
 The range and slot benches used to instantiate roltrim_analog and probe the core through it (`v(xdut.xcore.xpre.gp)`). signoff maps a probe of an inner net onto its flat extracted name (`xpre/gp` becomes `xpre_gp`) only for a core placed at the deck's top level, so on the drawn core both benches stopped with "no such vector". They now place the five blocks themselves, wired as in the analog top with vss on ground, and probe `v(xcore.xpre.gp)`, which reaches `xcore.xpre_gp` on the extracted core. The decision bench probes only op and on, which keep their names in the flat netlist, and still uses roltrim_analog. When the analog top gains a pin, the instance lines of the range and slot benches must follow it.
 
