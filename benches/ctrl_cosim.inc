@@ -10,18 +10,20 @@
 * ports are counted separately, so only the order within each list matters
 * (a vector port would take consecutive bits, most significant first).
 * make rtl checks that roltrim_ctrl declares clk rst_n run dec, then
-* sel_cal cal ready preset up_f park_f share_f up_c park_c share_c.
+* sel_cal cal ready preset charge up_f park_f share_f up_c park_c share_c.
 *
 * Levels are taken between each pin and vss. The input threshold is vdd/2
 * with in_low = in_high, so no input, clk above all, ever passes through an
 * unknown state (an x on clk would count as an extra edge in Verilog).
 * The output delay stands for a kit flop's clock-to-output time (d_cosim's default is 1 ns).
-.subckt roltrim_ctrl_model clk rst_n run dec sel_cal cal ready preset up_f park_f share_f up_c park_c share_c vdd vss
+.subckt roltrim_ctrl_model clk rst_n run dec sel_cal cal ready preset charge up_f park_f share_f up_c park_c share_c
++ vdd vss
 Actrl_in [%vd(clk vss) %vd(rst_n vss) %vd(run vss) %vd(dec vss)] [d_clk d_rst_n d_run d_dec] roltrim_ctrl_adc
 Actrl [d_clk d_rst_n d_run d_dec]
-+ [d_sel_cal d_cal d_ready d_preset d_up_f d_park_f d_share_f d_up_c d_park_c d_share_c] roltrim_ctrl_vlog
-Actrl_out [d_sel_cal d_cal d_ready d_preset d_up_f d_park_f d_share_f d_up_c d_park_c d_share_c]
-+ [%vd(sel_cal vss) %vd(cal vss) %vd(ready vss) %vd(preset vss) %vd(up_f vss) %vd(park_f vss)
++ [d_sel_cal d_cal d_ready d_preset d_charge d_up_f d_park_f d_share_f d_up_c d_park_c d_share_c]
++ roltrim_ctrl_vlog
+Actrl_out [d_sel_cal d_cal d_ready d_preset d_charge d_up_f d_park_f d_share_f d_up_c d_park_c d_share_c]
++ [%vd(sel_cal vss) %vd(cal vss) %vd(ready vss) %vd(preset vss) %vd(charge vss) %vd(up_f vss) %vd(park_f vss)
 + %vd(share_f vss) %vd(up_c vss) %vd(park_c vss) %vd(share_c vss)] roltrim_ctrl_dac
 .model roltrim_ctrl_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model roltrim_ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p

@@ -1,14 +1,16 @@
 Roltrim power at 250 MHz in the background, controller on transistors
 .include ../circuits/roltrim_analog.spice
-.include ../build/rtl/roltrim_ctrl_cells.spice
+.include ../build/rtl/power/roltrim_ctrl_cells.spice
 
 .param vcm=0.9
 .param tclk=4n
 
 * timeline
+* The controller here is the copy that make syn builds with a preset of 8 clocks (charging for
+* 4) in place of the RTL's 384, because the count only delays the background that is measured.
 * The search starts from the preset with vcal on inn, so it reaches ready in about a hundred
 * clocks. Power is averaged over one background period of 16 clocks, a slot after ready.
-.param t_on=0.6u k_rel=4 k_end=180
+.param t_on=0.6u k_rel=4 k_end=144
 .param t_rel={t_on+(k_rel+0.5)*tclk} t_end={t_on+k_end*tclk}
 
 * supplies: analog with ibias, and the controller's own
@@ -35,11 +37,9 @@ vinp inps 0 pulse({vcm-1m} {vcm+1m} {t_on+tclk/2} 20p 20p {tclk-20p} {2*tclk})
 rinp inps inp 1k
 
 * circuit and controller
-* preset charging branch not driven yet
-vcharge charge 0 0
-
 xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out roltrim_analog
-xctl clk rst_n run out sel_cal cal ready preset up_f park_f share_f up_c park_c share_c vddc 0 roltrim_ctrl_cells
+xctl clk rst_n run out sel_cal cal ready preset charge up_f park_f share_f up_c park_c share_c vddc 0
++ roltrim_ctrl_cells
 
 * controller pins' wire loads
 cwo out 0 5f

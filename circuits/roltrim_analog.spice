@@ -11,7 +11,8 @@ xcore vdd vss inp inn vcal ibias vbnc vcas vmid hold injf injc clkl sel selb pre
 + shf shfb upbc parkc shc shcb outa outb roltrim_core
 xcaps vss hold injf injc vmid roltrim_caps
 xbias vdd vss ibias vbnc vcas vmid roltrim_bias
-xdrv vdd vss clk sel_cal preset up_f park_f share_f up_c park_c share_c clkl sel selb pre preb
-+ upbf parkf shf shfb upbc parkc shc shcb roltrim_drive
+xchg vdd vss ibias chg chgb vmid roltrim_charge
+xdrv vdd vss clk sel_cal preset charge up_f park_f share_f up_c park_c share_c clkl sel selb pre
++ preb chg chgb upbf parkf shf shfb upbc parkc shc shcb roltrim_drive
 xsr vdd vss outa outb out roltrim_sr
 .ends roltrim_analog

@@ -5,8 +5,8 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} p
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends roltrim_drive_inv
 
-.subckt roltrim_drive vdd vss clk sel_cal preset up_f park_f share_f up_c park_c share_c
-+ clkl sel selb pre preb upbf parkf shf shfb upbc parkc shc shcb
+.subckt roltrim_drive vdd vss clk sel_cal preset charge up_f park_f share_f up_c park_c share_c
++ clkl sel selb pre preb chg chgb upbf parkf shf shfb upbc parkc shc shcb
 
 * latch clock
 * the last stage drives the latch tail and four precharge gates, about 20 fF
@@ -21,6 +21,10 @@ xs2 vdd vss selb sel roltrim_drive_inv wn=2 wp=4
 * preset
 xp1 vdd vss preset preb roltrim_drive_inv
 xp2 vdd vss preb pre roltrim_drive_inv
+
+* preset charging branch
+xg1 vdd vss charge chgb roltrim_drive_inv
+xg2 vdd vss chgb chg roltrim_drive_inv
 
 * fine capacitor
 xf1 vdd vss up_f upbf roltrim_drive_inv

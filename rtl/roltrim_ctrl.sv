@@ -1,15 +1,24 @@
 // Roltrim controller. After reset it runs an up/down search of the trim memory with S on
 // vcal, first with the coarse capacitor until the decision reverses, then with the fine one,
-// and raises ready. In the background one evaluation in sixteen is a calibration decision,
-// followed by one fine step against its sign. Steps take four clocks on one capacitor, and
-// all flops but the Gray-coded slot counter run on two gated clocks (gs until ready, gb
-// around each calibration slot).
+// and raises ready. Reset and the search are separated by a counted preset of the hold to vmid,
+// with the vmid charging branch on for its first part. In the background one evaluation in
+// sixteen is a calibration decision, followed by one fine step against its sign. Steps take
+// four clocks on one capacitor, and all flops but the Gray-coded slot counter run on two gated
+// clocks (gs until ready, gb around each calibration slot).
 module roltrim_ctrl (
   input  logic clk, rst_n, run, dec,
-  output logic sel_cal, cal, ready, preset,
+  output logic sel_cal, cal, ready, preset, charge,
   output logic up_f, park_f, share_f, up_c, park_c, share_c
 );
   timeunit 1ps; timeprecision 1ps;
+
+  // Preset length in falling clock edges after rst_n rises, the charging branch on for the
+  // first CHARGE_CLOCKS of them. Sized at slow from power-up with the hold and vmid at 0 V,
+  // which settles slowest because the hold charges through the preset switch.
+  parameter int PRESET_CLOCKS = 384;
+  parameter int CHARGE_CLOCKS = 256;
+  localparam int WAIT_BITS = $clog2(PRESET_CLOCKS + 1);
+
   // The falling edge of the calibration evaluation sees slot == CAL.
   localparam logic [3:0] CAL = 4'd15;
   localparam logic [7:0] MAX_C = 8'd128, MAX_F = 8'd48;
@@ -19,6 +28,7 @@ module roltrim_ctrl (
 
   logic [3:0] slot;                         // Gray code: one bit toggles per clock
   logic [7:0] cnt;
+  logic [WAIT_BITS-1:0] wait_count;
   logic fine, lastdir, h2, sg, dq, r1, r2, gs, gb;
 
   // Free-running slot counter: the only flops on the ungated clock.
@@ -51,13 +61,16 @@ module roltrim_ctrl (
   wire rev_q = dq != lastdir;
   wire to_fine = !fine && ((cnt != 0 && rev_q) || cnt == MAX_C);
 
-  // Start-up search.
+  // Counted preset, then the start-up search.
   always_ff @(negedge gs or negedge rst_n)
     if (!rst_n) begin
-      preset <= 1'b1; ready <= 1'b0; fine <= 1'b0; lastdir <= 1'b0; h2 <= 1'b0; cnt <= '0;
+      preset <= 1'b1; charge <= 1'b1; wait_count <= '0;
+      ready <= 1'b0; fine <= 1'b0; lastdir <= 1'b0; h2 <= 1'b0; cnt <= '0;
       sg <= 1'b0; dq <= 1'b0;
     end else begin
-      preset <= 1'b0;
+      if (preset) wait_count <= wait_count + 1'b1;
+      if (wait_count == CHARGE_CLOCKS - 1) charge <= 1'b0;
+      if (wait_count == PRESET_CLOCKS - 1) {preset, charge} <= 2'b00;
       h2 <= cal;
       sg <= run && ok_s;                     // a start-up step launches now
       dq <= dec;

@@ -3,7 +3,8 @@
 #   make rtl  Icarus image of rtl/roltrim_ctrl.sv for ngspice's d_cosim
 #   make syn  Yosys netlist on sky130_fd_sc_hd, its transistor-level SPICE
 #             (kit cells by name), cell count and a rough OpenSTA power figure
-#             for the background state (Liberty numbers, no wires)
+#             for the background state (Liberty numbers, no wires), and the
+#             power bench's copy with a short preset count
 PDK_ROOT  ?= /opt/pdk
 CTRL_SRC   = rtl/roltrim_ctrl.sv
 CTRL_OUT   = build/rtl
@@ -16,13 +17,20 @@ CTRL_KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_s
 # Ports in declaration order; benches/ctrl_cosim.inc relies on it (d_cosim
 # maps its input vector onto the input ports, its output vector onto the
 # output ports, each in declaration order).
-CTRL_PORTS = clk rst_n run dec sel_cal cal ready preset up_f park_f share_f up_c park_c share_c
+CTRL_PORTS = clk rst_n run dec sel_cal cal ready preset charge up_f park_f share_f up_c park_c share_c
+
+# The power bench averages over the background only, so its copy presets for 8 clocks (charging
+# for 4) to keep the run short. Every other use takes the RTL's own counts.
+CTRL_POWER_OUT    = $(CTRL_OUT)/power
+CTRL_POWER_PARAMS = PRESET_CLOCKS=8 CHARGE_CLOCKS=4
+CTRL_POWER_JSON   = $(CTRL_POWER_OUT)/roltrim_ctrl_syn.json
+CTRL_POWER_CELLS  = $(CTRL_POWER_OUT)/roltrim_ctrl_cells.spice
 
 .PHONY: rtl syn
 
 rtl: $(CTRL_VVP)
 
-syn: $(CTRL_CELLS)
+syn: $(CTRL_CELLS) $(CTRL_POWER_CELLS)
 
 $(CTRL_VVP): $(CTRL_SRC) rtl/rtl.mk
 	@mkdir -p $(CTRL_OUT)
@@ -37,6 +45,14 @@ $(CTRL_JSON): $(CTRL_SRC) scripts/syn_ctrl.tcl
 	  yosys -q -l $(CTRL_OUT)/syn.log -c scripts/syn_ctrl.tcl
 
 $(CTRL_SYN): $(CTRL_JSON)
+
+$(CTRL_POWER_JSON): $(CTRL_SRC) scripts/syn_ctrl.tcl rtl/rtl.mk
+	@mkdir -p $(CTRL_POWER_OUT)
+	SYN_LIB=$(CTRL_LIB) SYN_SRC=$(CTRL_SRC) SYN_OUT=$(CTRL_POWER_OUT) SYN_PARAMS="$(CTRL_POWER_PARAMS)" \
+	  yosys -q -l $(CTRL_POWER_OUT)/syn.log -c scripts/syn_ctrl.tcl
+
+$(CTRL_POWER_CELLS): $(CTRL_POWER_JSON) scripts/cells_netlist.py
+	python3 scripts/cells_netlist.py $(CTRL_POWER_JSON) $(CTRL_KIT_SPICE) $(CTRL_LIB) $@
 
 $(CTRL_CELLS): $(CTRL_JSON) scripts/cells_netlist.py
 	python3 scripts/cells_netlist.py $(CTRL_JSON) $(CTRL_KIT_SPICE) $(CTRL_LIB) $@

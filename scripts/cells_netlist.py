@@ -15,7 +15,7 @@ import sys
 
 TOP = "roltrim_ctrl"
 SUBCKT = "roltrim_ctrl_cells"
-PORTS = ["clk", "rst_n", "run", "dec", "sel_cal", "cal", "ready", "preset",
+PORTS = ["clk", "rst_n", "run", "dec", "sel_cal", "cal", "ready", "preset", "charge",
          "up_f", "park_f", "share_f", "up_c", "park_c", "share_c"]
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 

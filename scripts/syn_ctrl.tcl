@@ -1,7 +1,8 @@
 # Synthesis of rtl/roltrim_ctrl.sv onto sky130_fd_sc_hd (Yosys, read_slang).
 # Run from the repository root: yosys -c scripts/syn_ctrl.tcl
 # Environment: SYN_LIB (Liberty; default the kit's tt 1.8 V library under
-# PDK_ROOT), SYN_SRC (default rtl/roltrim_ctrl.sv), SYN_OUT (default build/rtl).
+# PDK_ROOT), SYN_SRC (default rtl/roltrim_ctrl.sv), SYN_OUT (default build/rtl),
+# SYN_PARAMS (parameter overrides of roltrim_ctrl, NAME=VALUE with spaces between).
 # Writes $SYN_OUT/roltrim_cells.sv (the kit-cell versions of the RTL's cell-like
 # modules), roltrim_ctrl_syn.v and roltrim_ctrl_syn.json.
 yosys -import
@@ -14,6 +15,8 @@ set pdk [getenv PDK_ROOT /opt/pdk]
 set lib [getenv SYN_LIB $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib]
 set src [getenv SYN_SRC rtl/roltrim_ctrl.sv]
 set out [getenv SYN_OUT build/rtl]
+set overrides {}
+foreach param [getenv SYN_PARAMS ""] { lappend overrides -G $param }
 file mkdir $out
 
 # roltrim_icg: latch-based clock gate. roltrim_aff: falling-edge flop loaded asynchronously
@@ -33,7 +36,7 @@ close $fh
 read_liberty -lib $lib
 # Modules are mapped one by one (roltrim_step apart, so that its late input
 # dec stays close to the flops), then flattened.
-read_slang --keep-hierarchy -D ROLTRIM_CELLS $src $out/roltrim_cells.sv --top roltrim_ctrl
+read_slang --keep-hierarchy -D ROLTRIM_CELLS {*}$overrides $src $out/roltrim_cells.sv --top roltrim_ctrl
 hierarchy -check -top roltrim_ctrl
 synth -top roltrim_ctrl
 # Cells that abc and dfflibmap must not pick: odd pins or power-gating variants,

@@ -69,6 +69,15 @@ def test_calibration_decisions_are_not_judged(tmp_path):
     assert figures(run(tmp_path).stdout) == {"checked_decisions": 6, "errors": 1}
 
 
+def test_steady_input_counts_each_low_decision(tmp_path):
+    # 50 mV steady on inp through the background: every input decision must be 1.
+    inputs = [50e-3] * 12
+    decisions = [1, 1, 0, 1, 1, 1, 1, 1, 0, 0, 1, 1]
+    cal = [0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0]
+    write_case(tmp_path, inputs, decisions, cal)
+    assert figures(run(tmp_path).stdout) == {"checked_decisions": 10, "errors": 3}
+
+
 def test_only_the_watch_window_counts(tmp_path):
     inputs = [1e-3] * 8
     decisions = [0, 0, 0, 1, 1, 1, 1, 0]

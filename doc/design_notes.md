@@ -30,3 +30,33 @@ The controller's outputs are undefined at the operating point, so the preset was
 
 ## Fine step law bent by the share gates
 With 1/1 lvt share gates the fine step missed a(Vr - Vh) by 27% at slow and 64% at fast over hold levels of 0.7 to 1.2 V. The channel charge of the pair (about 8.5 fF each) is larger than the 6.6 fF injection node, and the part of it that lands on the hold depends on the hold voltage. The share gates are now 0.42/0.5 lvt, which still conduct at mid-hold at slow, and the error fell to 10% at slow, 14% at sf and 16% at fast (range bench).
+
+## Preset from power-up and the vmid charging branch
+The trim bench used to wait 1.5 us with reset low before the first clock, which hid how long the preset takes. With the preset closed the 5 uA vmid branch charges the 12 pF hold and the 7 pF vmid filter together, and from power-up at slow that takes about 6.9 us. The bench now starts every run from power-up instead: the supply ramps from 0 V in 10 ns with every node at 0 V (`uic`), the clock runs from the start and rst_n is low for 16 clocks. The entry above on the floating hold no longer applies, because the controller drives the preset from the first instant.
+
+The controller now holds the preset for 384 falling clock edges after rst_n rises (PRESET_CLOCKS) and raises a new output, charge, for the first 256 of them (CHARGE_CLOCKS). charge runs a charging branch, roltrim_charge, which sits in the bias file beside roltrim_bias. It has a switched copy of the pd reference leg and 16 copies of the vmid mirror unit, feeding a replica of the vmid diode stack 16 times as wide. The replica's top node is joined to vmid by a transmission gate. Because the replica runs at the same current density as the real stack, its top node settles at the vmid level, so the gate carries only the charging current and leaves a small step when it opens. That step then settles through the 5 uA branch during the last 128 clocks of the preset.
+
+We sized the two counts from transients of the analog top at slow with the clock stopped, the preset closed and charge driven by a source. The table gives the error of vmid and the hold from their final level when charge falls (1.09 us after the supply starts, or after a warm reset starts) and when the preset opens (1.60 us).
+
+| Start | vmid / hold at charge off | vmid / hold at release |
+|---|---|---|
+| power-up, slow | -0.68 / -1.88 mV | -0.36 / -0.49 mV |
+| hold at vdd, slow | -0.42 / -0.28 mV | -0.04 / -0.06 mV |
+| hold at 0 V, slow | -0.59 / -1.32 mV | -0.25 / -0.34 mV |
+| power-up, fast | -0.07 / -0.07 mV | +0.07 / +0.07 mV |
+
+The hold sets the count, not vmid. It follows vmid through the preset switch, which measures about 13 kOhm at mid-hold at slow, so it lags by a time constant of about 160 ns while vmid ramps at the full 85 uA. The step left when the branch turns off is the replica's offset from the real stack, from -0.35 mV at sf to +0.7 mV at slow. With the 5 uA branch alone it settles with a time constant of 0.2 to 0.5 us, and 128 clocks are enough at every corner.
+
+The trim runs print the same settling as vmid_settle_mv, the change of vmid between the end of the preset and the end of the run. It was 0.37 mV at slow and under 0.1 mV at the other corners.
+
+## Charging branch kept out of roltrim_bias
+A charging branch inside roltrim_bias needs two more pins, but the noise bench instantiates roltrim_bias by itself with its six pins, and ngspice stops on an instance with too few nodes ("Too few parameters for subcircuit type"). The branch is therefore its own subcircuit, with its own reference leg from ibias. That leg also keeps the turn-on and turn-off kicks of a 16-unit mirror off pd, which biases the tail cascodes and the 5 uA vmid branch.
+
+## Charging replica 21 mV below vmid
+With a single 32/1 pfet as the 16 mirror units, the replica settled 21 mV below vmid at slow, and the step at turn-off needed microseconds to settle. An operating point showed 47 uA in the 32 um device against 16 times the 3.9 uA of the 2/1 unit, because the narrow unit and the wide device fall in different model bins. The mirror is now 16 separate 2/1 devices. A single 640 um diode also sat 1 mV off the main stack, and fingers of the main stack's widths (nf = 16) bring it within 0.4 mV.
+
+## Charge count truncated in the controller
+The first form of the count compared wait_count with CHARGE_CLOCKS - 1 cast to the counter's width. With a charge count larger than the preset count the cast wrapped, so charge fell early (after 4 clocks with counts of 8 and 20). The comparisons are now between integers, so charge never outlasts the preset. The controller test in tests/ covers both cases.
+
+## Measures in the trim deck's control block
+The deck's checks of the preset length and of ready read measures taken by `.meas` lines, which are not vectors inside the control block, so ngspice stopped with "RHS invalid". The checks now use `meas` commands in the control block, and the deck stops with an error when the preset ends away from the 384 clocks that it assumes or when ready comes too late for the background window.
