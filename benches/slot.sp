@@ -38,8 +38,9 @@ xcore vdd 0 inp inn inn ibias vbnc vcas vmid hold injf injc clkl sel selb pre pr
 + shf shfb upbc parkc shc shcb outa outb roltrim_core
 xcaps 0 hold injf injc vmid roltrim_caps
 xbias vdd 0 ibias vbnc vcas vmid roltrim_bias
-xdrv vdd 0 clk sel_cal preset up_f park_f share_f up_c park_c share_c clkl sel selb pre preb
-+ upbf parkf shf shfb upbc parkc shc shcb roltrim_drive
+xchg vdd 0 ibias chg chgb vmid roltrim_charge
+xdrv vdd 0 clk sel_cal preset charge up_f park_f share_f up_c park_c share_c clkl sel selb pre
++ preb chg chgb upbf parkf shf shfb upbc parkc shc shcb roltrim_drive
 xsr vdd 0 outa outb out roltrim_sr
 
 * reltol is tightened because the error sought is microvolts between two
