@@ -7,7 +7,7 @@ Roltrim power at 250 MHz in the background, controller on transistors
 
 * timeline
 * The controller here is the copy that make syn builds with a preset of 8 clocks (charging for
-* 4) in place of the RTL's 384, because the count only delays the background that is measured.
+* 4) in place of the RTL's 448, because the count only delays the background that is measured.
 * The search starts from the preset with vcal on inn, so it reaches ready in about a hundred
 * clocks. Power is averaged over one background period of 16 clocks, a slot after ready.
 .param t_on=0.6u k_rel=4 k_end=144

@@ -13,7 +13,9 @@ Roltrim trim: power-up, untrimmed trip point, start-up search, background, resid
 * where t_base is 0, or the second reset of a warm run. rst_n rises a quarter clock before
 * edge 16. n_preset must equal the controller's PRESET_CLOCKS, and the run stops with an
 * error if the preset ends anywhere else.
-.param n_preset=384 n_wait=256
+.param n_preset=448 n_wait=256
+
+* a steady input runs through 17 calibration slots
 .param n_bg={steady != 0 ? 272 : 64}
 .param k_rel=15.75 k_pre={15.5+n_preset} k_trk1={k_pre+2.5} k_u={k_trk1+150} k_run={k_u+1.75}
 .param k_bg={k_u+n_wait} k_hold={k_bg+n_bg} k_trk2={k_hold+6} k_end={k_trk2+150}
@@ -22,6 +24,8 @@ Roltrim trim: power-up, untrimmed trip point, start-up search, background, resid
 * A warm run first trims against 100 mV on vcal, beyond the trim range, so the coarse search
 * saturates and leaves the hold near the rail on the side of warm. Edge k_warm comes after
 * the 128 coarse steps of 4 clocks each, and there rst_n falls for the second trim at vos.
+* This doubles the run, but an initial condition on the hold would start the rest of the
+* circuit from a state that no user reaches. The first trim needs vcal's own source (tie = 0).
 .param warm_on={abs(warm) > 0.5 ? 1 : 0}
 .param k_warm={16+n_preset+4*128+8}
 .param t_base={warm_on*k_warm*tclk}
@@ -99,6 +103,7 @@ vtrun t_run_n 0 {t_run}
 vtbg t_bg_n 0 {t_bg}
 vtbase t_base_n 0 {t_base}
 vwarm warm_n 0 {warm_on}
+vtie tie_n 0 {tie}
 
 .tran 50p {t_r+10n} uic
 
@@ -137,6 +142,10 @@ if ready_after_run > v(t_bg_n)[0] - 16*period
   quit 1
 end
 if v(warm_n)[0] > 0.5
+  if v(tie_n)[0] > 0.5
+    echo "Error: a warm run trims first through vcal's own source, so it needs tie = 0"
+    quit 1
+  end
   let second_reset = v(t_base_n)[0]
   meas tran warm_hold_v find v(xdut.hold) at=$&second_reset
 end

@@ -12,11 +12,12 @@ module roltrim_ctrl (
 );
   timeunit 1ps; timeprecision 1ps;
 
-  // Preset length in falling clock edges after rst_n rises, the charging branch on for the
-  // first CHARGE_CLOCKS of them. Sized at slow from power-up with the hold and vmid at 0 V,
-  // which settles slowest because the hold charges through the preset switch.
-  parameter int PRESET_CLOCKS = 384;
-  parameter int CHARGE_CLOCKS = 256;
+  // Preset length in falling clock edges after rst_n rises, with the charging branch on for
+  // the first CHARGE_CLOCKS of them. The charging part is sized at slow from power-up, where
+  // the hold charges slowest through the preset switch, and the rest for the step that
+  // mismatch leaves at vmid when the branch turns off.
+  parameter int PRESET_CLOCKS = 448;
+  parameter int CHARGE_CLOCKS = 224;
   localparam int WAIT_BITS = $clog2(PRESET_CLOCKS + 1);
 
   // The falling edge of the calibration evaluation sees slot == CAL.

@@ -30,14 +30,14 @@ def halves(lines):
 
 def test_counts_of_the_rtl(tmp_path):
     for part in halves(simulate(tmp_path)):
-        assert events(part, "charge_low") == [256]
-        assert events(part, "preset_low") == [384]
+        assert events(part, "charge_low") == [224]
+        assert events(part, "preset_low") == [448]
 
 
 def test_no_step_before_the_preset_ends(tmp_path):
     for part in halves(simulate(tmp_path)):
         steps = events(part, "coarse_share")
-        assert steps and min(steps) > 384
+        assert steps and min(steps) > 448
 
 
 def test_held_through_reset(tmp_path):

@@ -3,8 +3,8 @@
 // a line for every clock where preset or charge is low while rst_n is.
 module ctrl_preset_tb;
   timeunit 1ps; timeprecision 1ps;
-  parameter int PRESET = 384;
-  parameter int CHARGE = 256;
+  parameter int PRESET = 448;
+  parameter int CHARGE = 224;
   logic clk = 0, rst_n = 1'bx, run = 1, dec = 1;
   logic sel_cal, cal, ready, preset, charge, up_f, park_f, share_f, up_c, park_c, share_c;
   int edges = 0;

@@ -62,4 +62,4 @@ make check    # builds the controller and runs the unit tests
 
 ## Operating requirements
 
-rst_n must be held low for at least 16 clock cycles with the clock running, after power-up as after any later reset. While rst_n is low, and for 384 clocks after it rises, the controller keeps the hold preset to vmid. The vmid charging branch runs for the first 256 of those clocks and is off for the last 128, so the search starts 1.54 us after rst_n rises at 250 MHz with the hold and vmid within 0.5 mV of their final level, from power-up as from a hold at either end of its range. ready rises when the search ends, 0.3 to 0.7 us later in the trim runs. The two counts are the controller's parameters PRESET_CLOCKS and CHARGE_CLOCKS, sized at the slow corner from power-up, where the hold charges through the preset switch and settles last.
+rst_n must be held low for at least 16 clock cycles with the clock running, after power-up as after any later reset. While rst_n is low, and for 448 clocks after it rises, the controller keeps the hold preset to vmid. The vmid charging branch runs for the first 224 of those clocks and is off for the rest. The search therefore starts 1.79 us after rst_n rises at 250 MHz, with the hold and vmid within 0.5 mV of their final level at every corner, from power-up as from a hold at either end of its range (within 1.5 mV over ten mismatch draws at tt). ready rises when the search ends, 0.1 to 0.7 us later in the trim runs. The two counts are the controller's parameters PRESET_CLOCKS and CHARGE_CLOCKS. They were sized at the slow corner from power-up, where the hold charges through the preset switch and settles last, and at tt with mismatch, where the step left when the charging branch turns off takes longest to settle.

@@ -34,20 +34,24 @@ With 1/1 lvt share gates the fine step missed a(Vr - Vh) by 27% at slow and 64% 
 ## Preset from power-up and the vmid charging branch
 The trim bench used to wait 1.5 us with reset low before the first clock, which hid how long the preset takes. With the preset closed the 5 uA vmid branch charges the 12 pF hold and the 7 pF vmid filter together, and from power-up at slow that takes about 6.9 us. The bench now starts every run from power-up instead: the supply ramps from 0 V in 10 ns with every node at 0 V (`uic`), the clock runs from the start and rst_n is low for 16 clocks. The entry above on the floating hold no longer applies, because the controller drives the preset from the first instant.
 
-The controller now holds the preset for 384 falling clock edges after rst_n rises (PRESET_CLOCKS) and raises a new output, charge, for the first 256 of them (CHARGE_CLOCKS). charge runs a charging branch, roltrim_charge, which sits in the bias file beside roltrim_bias. It has a switched copy of the pd reference leg and 16 copies of the vmid mirror unit, feeding a replica of the vmid diode stack 16 times as wide. The replica's top node is joined to vmid by a transmission gate. Because the replica runs at the same current density as the real stack, its top node settles at the vmid level, so the gate carries only the charging current and leaves a small step when it opens. That step then settles through the 5 uA branch during the last 128 clocks of the preset.
+The controller now holds the preset for 448 falling clock edges after rst_n rises (PRESET_CLOCKS) and raises a new output, charge, for the first 224 of them (CHARGE_CLOCKS). charge runs a charging branch, roltrim_charge, which sits in the bias file beside roltrim_bias. It has a switched copy of the pd reference leg and 16 copies of the vmid mirror unit, feeding a replica of the vmid diode stack 16 times as wide. The replica's top node is joined to vmid by a transmission gate. Because the replica runs at the same current density as the real stack, its top node settles at the vmid level, so the gate carries only the charging current. The step left when the gate opens then settles through the 5 uA branch during the last 224 clocks of the preset.
 
-We sized the two counts from transients of the analog top at slow with the clock stopped, the preset closed and charge driven by a source. The table gives the error of vmid and the hold from their final level when charge falls (1.09 us after the supply starts, or after a warm reset starts) and when the preset opens (1.60 us).
+We sized the two counts from transients of the analog top with the clock stopped, the preset closed and charge driven by a source. The table gives the error of vmid and the hold from their final level when charge falls (0.96 us after the supply starts, or after a warm reset starts) and when the preset opens (1.86 us).
 
 | Start | vmid / hold at charge off | vmid / hold at release |
 |---|---|---|
-| power-up, slow | -0.68 / -1.88 mV | -0.36 / -0.49 mV |
-| hold at vdd, slow | -0.42 / -0.28 mV | -0.04 / -0.06 mV |
-| hold at 0 V, slow | -0.59 / -1.32 mV | -0.25 / -0.34 mV |
-| power-up, fast | -0.07 / -0.07 mV | +0.07 / +0.07 mV |
+| power-up, slow | -0.99 / -3.83 mV | -0.33 / -0.45 mV |
+| hold at vdd, slow | -0.39 / -0.03 mV | 0.00 / 0.00 mV |
+| hold at 0 V, slow | -0.78 / -2.50 mV | -0.21 / -0.29 mV |
+| power-up or either end, fast | -0.06 / -0.06 mV | +0.06 / +0.06 mV |
+| power-up, tt, 10 mismatch draws | vmid -7.5 to +15.0 mV | -0.48 to +1.23 / -0.57 to +1.41 mV |
 
-The hold sets the count, not vmid. It follows vmid through the preset switch, which measures about 13 kOhm at mid-hold at slow, so it lags by a time constant of about 160 ns while vmid ramps at the full 85 uA. The step left when the branch turns off is the replica's offset from the real stack, from -0.35 mV at sf to +0.7 mV at slow. With the 5 uA branch alone it settles with a time constant of 0.2 to 0.5 us, and 128 clocks are enough at every corner.
+At slow the hold sets the charging time, not vmid. It follows vmid through the preset switch, which measures about 13 kOhm at mid-hold at slow, so it lags by a time constant of about 160 ns while vmid ramps at the full 85 uA. Without mismatch the step when the branch turns off is under 0.6 mV at every corner (fs is the largest). With mismatch it is the random offset between the replica and the real stack, 7.6 mV rms at tt, and the 5 uA branch alone settles it with a time constant of 0.4 to 0.5 us. That step, and not the power-up transient, sets the length of the second part of the preset.
 
-The trim runs print the same settling as vmid_settle_mv, the change of vmid between the end of the preset and the end of the run. It was 0.37 mV at slow and under 0.1 mV at the other corners.
+The trim runs print the same settling as vmid_settle_mv, the change of vmid between the end of the preset and the end of the run. It was 0.34 mV at slow, under 0.05 mV at the other corners and -1.23 to +0.49 mV over the ten mismatch draws at tt.
+
+## Preset count too short for mismatch
+The first counts, 256 clocks of charging in a preset of 384, were sized at slow without mismatch and left vmid and the hold within 0.5 mV there. Over ten mismatch draws at tt the trim runs then showed vmid moving by -3.4 to +1.5 mV after the preset opened. The step at turn-off had had only 128 clocks, about 1.2 time constants, to settle. The residuals stayed within 0.05 mV, since the hold is isolated once the preset opens and vmid alone settles with a time constant of about 0.15 us, but the search would have started against a moving vmid. The counts are now 224 and 448, which leaves at most 1.4 mV over the same draws and still 0.45 mV at slow from power-up.
 
 ## Charging branch kept out of roltrim_bias
 A charging branch inside roltrim_bias needs two more pins, but the noise bench instantiates roltrim_bias by itself with its six pins, and ngspice stops on an instance with too few nodes ("Too few parameters for subcircuit type"). The branch is therefore its own subcircuit, with its own reference leg from ibias. That leg also keeps the turn-on and turn-off kicks of a 16-unit mirror off pd, which biases the tail cascodes and the 5 uA vmid branch.
@@ -59,4 +63,7 @@ With a single 32/1 pfet as the 16 mirror units, the replica settled 21 mV below 
 The first form of the count compared wait_count with CHARGE_CLOCKS - 1 cast to the counter's width. With a charge count larger than the preset count the cast wrapped, so charge fell early (after 4 clocks with counts of 8 and 20). The comparisons are now between integers, so charge never outlasts the preset. The controller test in tests/ covers both cases.
 
 ## Measures in the trim deck's control block
-The deck's checks of the preset length and of ready read measures taken by `.meas` lines, which are not vectors inside the control block, so ngspice stopped with "RHS invalid". The checks now use `meas` commands in the control block, and the deck stops with an error when the preset ends away from the 384 clocks that it assumes or when ready comes too late for the background window.
+The deck's checks of the preset length and of ready read measures taken by `.meas` lines, which are not vectors inside the control block, so ngspice stopped with "RHS invalid". The checks now use `meas` commands in the control block, and the deck stops with an error when the preset ends away from the 448 clocks that it assumes or when ready comes too late for the background window.
+
+## Power run over its time budget
+After the charging branch and the preset counter were added, the power run took 14.6 CPU minutes at tt against a budget of 12, on a machine shared with other runs (10.6 minutes before, at a lighter load). That run already used a controller synthesised with a preset of 8 clocks (charging for 4), which the power bench may do because the count only delays the background that it measures. ready rose 94 clocks after the clock started and the 16-clock window ends 32 clocks after ready, so the run now ends at clock 144 instead of 180. Two runs then took 10.3 and 9.3 CPU minutes, both at 0.825 mW.
