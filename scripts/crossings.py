@@ -28,7 +28,7 @@ bench is run once at these crossings, outside CI, from benches/crossings.toml:
 | slow_passives_low | ss | 1.62 V | 0 C | low |
 | fast_passives_high | ff | 1.98 V | 100 C | high |
 
-Each row below is one run of the command in its last column on the tree at commit @COMMIT@,
+Each row below comes from the command in its last column, which runs the bench at every crossing, on the tree at commit @COMMIT@,
 with the netlists that signoff/roltrim.toml names (the extracted core where it has a layout
 key). Every bounded row of the specification that the run's figure feeds is judged against its
 limit, whatever corners the row names in sign-off. Mismatch rows are not run here.
@@ -49,10 +49,13 @@ RUNS = (
 )
 
 
-def command(bench, crossing, parameters):
-    words = ["signoff", "sim", CONFIG, bench, "--corner", crossing]
-    if parameters:
-        words += ["--at", ",".join(f"{name}={value}" for name, value in parameters.items())]
+def command(bench, parameters):
+    """One run of a bench at every crossing, one core, mismatch left out, in its own folder."""
+    folder = "_".join([bench] + [f"{name}{value}" for name, value in parameters.items()])
+    words = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CROSSINGS), "--samples", "0",
+             "-j", "1", "--out", f"build/crossings/{folder}"]
+    for name, value in parameters.items():
+        words += ["--at", f"{name}={value}"]
     return words
 
 
@@ -116,27 +119,23 @@ def bound(spec):
     return ", ".join(parts)
 
 
-def run_bench(bench, specs):
-    """Every run of one bench, one after another, since they share a run folder."""
+def run_one(bench, parameters, specs):
+    words = command(bench, parameters)
+    result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
+    shown = " ".join(words)
+    setting = " ".join(f"{key} = {value}" for key, value in parameters.items()) or "-"
     lines = []
-    for name, parameters in RUNS:
-        if name != bench:
+    for crossing in CROSSINGS:
+        try:
+            values = figures(result.stdout, bench, crossing)
+        except ValueError as error:
+            lines.append((bench, crossing, setting, "-", "-", "-", f"failed: {error}", shown))
             continue
-        for crossing in CROSSINGS:
-            words = command(bench, crossing, parameters)
-            result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
-            shown = " ".join(words)
-            setting = " ".join(f"{key} = {value}" for key, value in parameters.items()) or "-"
-            try:
-                values = figures(result.stdout, bench, crossing)
-            except ValueError as error:
-                lines.append((bench, crossing, setting, "-", "-", "-", f"failed: {error}", shown))
-                continue
-            for spec in specs:
-                if applies(spec, bench, parameters):
-                    value, verdict = judge(spec, values)
-                    text = "-" if value is None else f"{value:.4g}"
-                    lines.append((bench, crossing, setting, spec["name"], text, bound(spec), verdict, shown))
+        for spec in specs:
+            if applies(spec, bench, parameters):
+                value, verdict = judge(spec, values)
+                text = "-" if value is None else f"{value:.4g}"
+                lines.append((bench, crossing, setting, spec["name"], text, bound(spec), verdict, shown))
     return lines
 
 
@@ -147,9 +146,9 @@ def main():
     arguments = parser.parse_args()
 
     specs = rows(LIMITS)
-    benches = sorted({bench for bench, _ in RUNS})
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = [line for lines in pool.map(lambda bench: run_bench(bench, specs), benches) for line in lines]
+        runs = pool.map(lambda run: run_one(*run, specs), RUNS)
+        results = [line for lines in runs for line in lines]
 
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     table = ["| Bench | Crossing | Parameters | Row | Value | Limit | Result | Command |",
