@@ -21,7 +21,7 @@ The first estimate was 320 uV at fast and 286 uV at sf. The preamp output pole w
 With a coarse capacitor of 16 fine units the coarse step at slow was 0.16 mV input-referred, because K falls to 0.08 there and the 1 um reset PMOS charged the capacitor only to 1.17 V in its 2 ns phase. The 128 coarse steps that the search allows then reached about 20 mV, short of a 20 mV offset plus mismatch. The coarse capacitor is now 32 fine units and its reset PMOS 4 um wide.
 
 ## Trim bench started from a floating hold
-The controller's outputs are undefined at the operating point, so the preset was off and the hold floated. When the preset then closed, the hold's 12 pF dragged vmid down by 50 mV, and the diode stack took microseconds to recover. The trim bench now waits 1.5 us with reset low and the clock stopped before anything is measured.
+The controller's outputs are undefined at the operating point, so the preset was off and the hold floated. When the preset then closed, the hold's 12 pF dragged vmid down by 50 mV, and the diode stack took microseconds to recover. The trim bench then waited 1.5 us with reset low and the clock stopped before anything was measured. That wait hid the slow settling of vmid from power-up, and it went with the counted preset ("Preset from power-up and the vmid charging branch" below).
 
 ## ngspice traps met in the benches
 - Braced arithmetic inside a B-source expression (`{t0+k*tclk}`) was evaluated wrongly. Times are now plain parameters, used as `{t_trk1}`.
