@@ -29,8 +29,8 @@ bench is run once at these crossings, outside CI, from benches/crossings.toml:
 | fast_passives_high | ff | 1.98 V | 100 C | high |
 
 Each row below comes from the command in its last column, which runs the bench at every crossing, on the tree at commit @COMMIT@,
-with the netlists that signoff/roltrim.toml names (the extracted core where it has a layout
-key). Every bounded row of the specification that the run's figure feeds is judged against its
+with the cells of benches/roltrim.benches.toml, the same as in sign-off (the extracted core
+and the other blocks' schematics). Every bounded row of the specification that the run's figure feeds is judged against its
 limit, whatever corners the row names in sign-off. Mismatch rows are not run here.
 @MISSED@ results were not met.
 
