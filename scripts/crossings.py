@@ -67,7 +67,10 @@ def figures(output, bench, crossing):
     values = {}
     for item in match.group(1).split(", "):
         name, _, text = item.partition("=")
-        values[name] = [float(number) for number in text.split("..")]
+        try:
+            values[name] = [float(number) for number in text.split("..")]
+        except ValueError:
+            raise ValueError(f"{bench} at {crossing}: {match.group(1)[:160]}") from None
     return values
 
 
