@@ -14,9 +14,17 @@ xc1 vdd vss clk clkb roltrim_drive_inv wn=1 wp=2
 xc2 vdd vss clkb clkl roltrim_drive_inv wn=3 wp=6
 
 * switch S, complementary
-* sized for the 30 um of S gates on each phase
-xs1 vdd vss sel_cal selb roltrim_drive_inv wn=2 wp=4
-xs2 vdd vss selb sel roltrim_drive_inv wn=2 wp=4
+* sel and selb cross together, so the charge that S dumps and the charge that it takes reach
+* the gates at the same time. sel gets two inverters and selb a transmission gate and one
+* inverter, and the last stages pull down harder than up, so the edges cross low and the PMOS
+* devices of S make before they break.
+xs0 vdd vss sel_cal sela roltrim_drive_inv wn=1 wp=2
+xsn sel_cal vdd selc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp sel_cal vss selc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 70 um of S gates on each phase
+xs1 vdd vss selc selb roltrim_drive_inv wn=3 wp=4
+xs2 vdd vss sela sel roltrim_drive_inv wn=3 wp=4
 
 * preset
 xp1 vdd vss preset preb roltrim_drive_inv

@@ -3,17 +3,20 @@
 .subckt roltrim_preamp vdd vss inp inn vcal sel selb vbn vbnc vcas op on
 
 * S: inp or vcal onto the positive gate
-* lvt gates keep the on-resistance under 1 kOhm at 0.9 V common mode, ss, 1.62 V
-xsin inp selb gp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* lvt gates keep the on-resistance under 1 kOhm at 0.9 V common mode, ss, 1.62 V.
+* NMOS 15 um rather than 10, for overlap and channel charge nearer the PMOS devices'. Each
+* return of S moves the difference from inp to vcal, and through 2 kOhm it was still on the
+* gate at the next decision.
+xsin inp selb gp vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xsip inp sel gp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xscn vcal sel gp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xscn vcal sel gp vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xscp vcal selb gp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * matched dummy on inn
 * the same pair switched by the same controls, so gp and gn see equal load and charge injection
-xdin inn selb gn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdin inn selb gn vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xdip inn sel gn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdcn inn sel gn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdcn inn sel gn vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xdcp inn selb gn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input pair

@@ -217,3 +217,23 @@ The deck's checks of the preset length and of ready read measures taken by `.mea
 
 ## Power run over its time budget
 After the charging branch and the preset counter were added, the power run took 14.6 CPU minutes at tt against a budget of 12, on a machine shared with other runs (10.6 minutes before, at a lighter load). That run already used a controller synthesised with a preset of 8 clocks (charging for 4), which the power bench may do because the count only delays the background that it measures. ready rose 94 clocks after the clock started and the 16-clock window ends 32 clocks after ready, so the run now ends at clock 144 instead of 180. Two runs then took 10.3 and 9.3 CPU minutes, both at 0.825 mW.
+
+## First decision after a slot with unequal sources
+With vcal on the inn pin, 2 kOhm on one input and 10 Ohm on the other, the first input decision after a background slot could go the wrong way at 1 mV. A trim run at tt with 2 kOhm on inp made 4 wrong decisions in the 57 of its background window, each the first after a slot. The other order made none there, but only because the background pattern gives that decision the same sign after every slot, so the short bench below reads both signs.
+
+S returns to inp at the falling edge 2 ns before that decision, and selb used to rise one inverter delay before sel fell. For about 0.25 ns the devices that had turned off had dumped their channel charge and those turning on had not yet taken theirs, so both gates rose by about 130 mV. The gate on the 2 kOhm side lost part of that through its source, and when sel fell it ended 25 to 50 mV low, still 1 to 2 mV off when the next evaluation began. There is a second, steady part. Every return of S moves charge from the inp pin to vcal, because its PMOS devices (20/0.35) carry about twice the overlap and four times the channel charge of its NMOS devices (10/0.15), and the extracted wiring couples selb more strongly to inn and vcal than sel.
+
+In roltrim_drive sel now comes through two inverters and selb through a transmission gate and one inverter, so both edges start from sel_cal together. The final stages pull down harder than up, so the edges cross low and the PMOS devices of S make before they break. The NMOS devices of S and its dummy went from 10 to 15 um, which cancels most of the steady part. The layout is unchanged in outline (102 x 47 um).
+
+We read the error with a short bench on the analog top (not kept in the project). vcal is tied to inn, the input is 1 mV, and S goes to vcal at the falling edge 1.5 clocks before a calibration evaluation and back after it. op - on at the next rising edge is compared with a run whose S stays on inp. The table gives that difference in mV at the preamp output (the settled output for 1 mV is 6 to 9 mV), on the extracted core with the other blocks schematic.
+
+| Corner | 2 kOhm on inn, -1 mV | 2 kOhm on inp, +1 mV | 1 kOhm on both, -1 mV |
+|---|---|---|---|
+| tt, before | +53.4 | -78.6 | not run |
+| tt | -0.3 | +5.2 | +4.1 |
+| slow | +1.6 | +13.5 | not run |
+| fast | -1.2 | -6.7 | +1.3 |
+| sf | -2.7 | +4.3 | not run |
+| fs | +0.9 | -3.0 | not run |
+
+With 2 kOhm on inn the error now stays under 3 mV at the output, against 6.5 to 9 mV for 1 mV of input. With 2 kOhm on inp it still spans -6.7 to +13.5 mV over the corners, because what is left is the difference between two large transients (the gates dip together by 30 to 40 mV while S turns over, and only the 10 Ohm side follows quickly). The trim runs with tie = 1 and vos = 0 make no wrong decision at any corner with 2 kOhm on inn, nor at tt, slow, sf and fs with 2 kOhm on inp, but 4 of 57 at fast with 2 kOhm on inp. Their residuals lie between -0.047 and +0.067 mV. The background pattern gives the first decision after a slot +1 mV in every run, so the trim runs do not see the slow corner's error, which has the other sign. The drivers and S's sizes alone have not closed this. Keeping cal high for one more clock, so that the first decision after a slot is discarded as well, would remove it at every corner, at the cost of one input decision in sixteen (13 of 16 compare inp with inn instead of 14).
