@@ -210,3 +210,30 @@ simulation. Each was checked on the first cut.
      - high
      - Held, with -0.53 mV at fast. Fixed as S2.
      - As S2.
+
+Work on the drawn core raised one more case, which changed the architecture and was reviewed
+in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - With vcal on inn, 2 kOhm on inp and 10 Ohm on inn, the first input decision after each
+       calibration slot went wrong at tt and fast (4 of 57 in the trim bench). S returns to inp
+       at the falling edge right after the calibration evaluation, and its switching charge is
+       still on the 2 kOhm gate 2 ns later, when the next evaluation begins.
+     - high
+     - sel and selb now cross together (two inverters against a transmission gate and one
+       inverter) and S's NMOS devices went from 10 to 15 um, which cut the disturbance 10 to 15
+       times at tt but left -6.7 mV at the preamp output at fast and +13.5 mV at slow. cal now
+       also flags that first decision after the slot, so 13 of every 16 decisions compare inp
+       with inn.
+     - ``errors_source_inp`` and ``errors_source_inn`` at every corner. The trim bench's
+       background pattern gives that decision the same sign after every slot, so the rows do
+       not cover both signs.

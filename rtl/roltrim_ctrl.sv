@@ -30,7 +30,7 @@ module roltrim_ctrl (
   logic [3:0] slot;                         // Gray code: one bit toggles per clock
   logic [7:0] cnt;
   logic [WAIT_BITS-1:0] wait_count;
-  logic fine, lastdir, h2, sg, dq, r1, r2, gs, gb;
+  logic fine, lastdir, h2, sg, dq, r1, r2, gs, gb, on_vcal;
 
   // Free-running slot counter: the only flops on the ungated clock.
   always_ff @(negedge clk or negedge rst_n)
@@ -39,7 +39,8 @@ module roltrim_ctrl (
 
   // A gate's enable for cycle k is taken while clk is low before it, so the
   // slot seen then is that of the falling edge of cycle k-1.
-  wire win = at(slot, -2) || at(slot, -1) || at(slot, 0) || at(slot, 1) || at(slot, 2) || at(slot, 3);
+  wire win = at(slot, -2) || at(slot, -1) || at(slot, 0) || at(slot, 1) || at(slot, 2) || at(slot, 3)
+             || at(slot, 4);
   roltrim_icg icg_s (.clk, .en(!r2), .gclk(gs));
   roltrim_icg icg_b (.clk, .en(!r2 || win), .gclk(gb));
 
@@ -50,14 +51,14 @@ module roltrim_ctrl (
     else {r1, r2} <= {ready, r1};
 
   // A decision counts if S was on vcal for the evaluation that made it and the
-  // one before (sel_cal, cal), both capacitors are parked (the last share ended
+  // one before (sel_cal, on_vcal), both capacitors are parked (the last share ended
   // before that evaluation began), and run is high. In start-up one more clock
   // on vcal is required (h2), which discards the first decision after release.
   // dec arrives late in the cycle, so only the step launch uses it (inside
   // roltrim_step, with run); the search state is updated a clock after the
   // launch, from the registered decision dq.
-  wire ok_s = !ready && !preset && h2 && sel_cal && cal && park_f && park_c;
-  wire go_b = ready && at(slot, 0) && sel_cal && cal && park_f && park_c;
+  wire ok_s = !ready && !preset && h2 && sel_cal && on_vcal && park_f && park_c;
+  wire go_b = ready && at(slot, 0) && sel_cal && on_vcal && park_f && park_c;
   wire coarse = !fine && cnt != MAX_C;      // coarse step unless it reverses
   wire rev_q = dq != lastdir;
   wire to_fine = !fine && ((cnt != 0 && rev_q) || cnt == MAX_C);
@@ -72,7 +73,7 @@ module roltrim_ctrl (
       if (preset) wait_count <= wait_count + 1'b1;
       if (wait_count == CHARGE_CLOCKS - 1) charge <= 1'b0;
       if (wait_count == PRESET_CLOCKS - 1) {preset, charge} <= 2'b00;
-      h2 <= cal;
+      h2 <= on_vcal;
       sg <= run && ok_s;                     // a start-up step launches now
       dq <= dec;
       if (sg) begin                          // the decision of the last clock counted
@@ -87,10 +88,12 @@ module roltrim_ctrl (
   roltrim_aff sc (.clk(gb), .rst_n, .ld(run), .q(sel_cal),
                   .d(run && (!ready || at(slot, -2) || at(slot, -1))));
 
-  // cal flags the decision sampled at this negedge: S was on vcal when it began.
+  // on_vcal: S was on vcal when the decision sampled at this negedge began. cal
+  // also flags the decision after it, the first after S returns to inp, because
+  // S's switching charge is still on a gate fed from 2 kOhm when it begins.
   always_ff @(negedge gb or negedge rst_n)
-    if (!rst_n) cal <= 1'b0;
-    else cal <= sel_cal;
+    if (!rst_n) {on_vcal, cal} <= '0;
+    else {on_vcal, cal} <= {sel_cal, sel_cal || on_vcal};
 
   // Launch conditions for dec = 1 and dec = 0: in start-up the coarse
   // capacitor steps while dec == lastdir (or on the first step), else the fine.
