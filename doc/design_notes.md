@@ -160,7 +160,7 @@ The planted fault used to read each capacitor's bottom-plate net from the top pl
 
 ### Open points
 
-- The first decision after S returns to inp has little margin even on the schematic. A bench that ties vcal to inn and alternates the input by 1 mV (a copy of the core bench with a calibration slot, not kept in the project) reads op - on at that sampling edge as -0.33 mV at tt, -0.72 mV at slow and -1.35 mV at fast, where -6 to -7 mV is the settled value. On the drawing before the cascode diode was added it read +4.0, +3.1 and +1.6 mV, and it was not repeated on the present one. The trim bench, whose vcal has its own 1 kOhm source, makes no wrong decision at any corner that was run (table above), but the case needs more time between S's return and the next evaluation, or a dummy whose far side sees the same source as S, before it can be called safe.
+- (Closed by "First decision after a slot with unequal sources" below, where cal now also flags this decision.) The first decision after S returns to inp has little margin even on the schematic. A bench that ties vcal to inn and alternates the input by 1 mV (a copy of the core bench with a calibration slot, not kept in the project) reads op - on at that sampling edge as -0.33 mV at tt, -0.72 mV at slow and -1.35 mV at fast, where -6 to -7 mV is the settled value. On the drawing before the cascode diode was added it read +4.0, +3.1 and +1.6 mV, and it was not repeated on the present one. The trim bench, whose vcal has its own 1 kOhm source, makes no wrong decision at any corner that was run (table above), but the case needs more time between S's return and the next evaluation, or a dummy whose far side sees the same source as S, before it can be called safe.
 - The trim runs with unequal source impedances, the warm reset, the mismatch seeds and the power run were not repeated on the drawn core, nor were trim at tt with vos = -20 mV and fs with vos = +20 mV. On the present drawing only trim at tt with vos = +20 mV was run.
 
 ## Range and slot benches on the drawn core
@@ -236,4 +236,4 @@ We read the error with a short bench on the analog top (not kept in the project)
 | sf | -2.7 | +4.3 | not run |
 | fs | +0.9 | -3.0 | not run |
 
-With 2 kOhm on inn the error now stays under 3 mV at the output, against 6.5 to 9 mV for 1 mV of input. With 2 kOhm on inp it still spans -6.7 to +13.5 mV over the corners, because what is left is the difference between two large transients (the gates dip together by 30 to 40 mV while S turns over, and only the 10 Ohm side follows quickly). The trim runs with tie = 1 and vos = 0 make no wrong decision at any corner with 2 kOhm on inn, nor at tt, slow, sf and fs with 2 kOhm on inp, but 4 of 57 at fast with 2 kOhm on inp. Their residuals lie between -0.047 and +0.067 mV. The background pattern gives the first decision after a slot +1 mV in every run, so the trim runs do not see the slow corner's error, which has the other sign. The drivers and S's sizes alone have not closed this. Keeping cal high for one more clock, so that the first decision after a slot is discarded as well, would remove it at every corner, at the cost of one input decision in sixteen (13 of 16 compare inp with inn instead of 14).
+With 2 kOhm on inn the error now stays under 3 mV at the output, against 6.5 to 9 mV for 1 mV of input. With 2 kOhm on inp it still spans -6.7 to +13.5 mV over the corners, because what is left is the difference between two large transients (the gates dip together by 30 to 40 mV while S turns over, and only the 10 Ohm side follows quickly). The trim runs with tie = 1 and vos = 0 make no wrong decision at any corner with 2 kOhm on inn, nor at tt, slow, sf and fs with 2 kOhm on inp, but 4 of 57 at fast with 2 kOhm on inp. Their residuals lie between -0.047 and +0.067 mV. The background pattern gives the first decision after a slot +1 mV in every run, so the trim runs do not see the slow corner's error, which has the other sign. The drivers and S's sizes alone have not closed this, so cal now stays high for one more clock and flags the first decision after a slot as well. The cost is one input decision in sixteen (13 of 16 compare inp with inn instead of 14). A trim run at fast with 2 kOhm on inp and vcal on inn (`signoff sim`, extracted core) then counted 0 wrong decisions in 53, with a residual of +0.001 mV.
