@@ -237,3 +237,6 @@ We read the error with a short bench on the analog top (not kept in the project)
 | fs | +0.9 | -3.0 | not run |
 
 With 2 kOhm on inn the error now stays under 3 mV at the output, against 6.5 to 9 mV for 1 mV of input. With 2 kOhm on inp it still spans -6.7 to +13.5 mV over the corners, because what is left is the difference between two large transients (the gates dip together by 30 to 40 mV while S turns over, and only the 10 Ohm side follows quickly). The trim runs with tie = 1 and vos = 0 make no wrong decision at any corner with 2 kOhm on inn, nor at tt, slow, sf and fs with 2 kOhm on inp, but 4 of 57 at fast with 2 kOhm on inp. Their residuals lie between -0.047 and +0.067 mV. The background pattern gives the first decision after a slot +1 mV in every run, so the trim runs do not see the slow corner's error, which has the other sign. The drivers and S's sizes alone have not closed this, so cal now stays high for one more clock and flags the first decision after a slot as well. The cost is one input decision in sixteen (13 of 16 compare inp with inn instead of 14). A trim run at fast with 2 kOhm on inp and vcal on inn (`signoff sim`, extracted core) then counted 0 wrong decisions in 53, with a residual of +0.001 mV.
+
+## Crossings run across two merges
+The one complete run of `make crossings` (doc/crossings.md, 60 results, all met) started on commit 9d058ab, before the drive change for S and the extended cal flag were merged. Its noise, range, slot, decision and drift runs finished on that tree. Its trim runs go through the four crossings one after another, and the later ones loaded the netlists and the controller after the merges, so doc/crossings.md names the commit at which the run started, not every netlist it used. A rerun on the final tree was started and stopped to free the cores for CI, so no crossing figure comes from the final tree alone.
