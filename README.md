@@ -1,65 +1,75 @@
 # Roltrim
 
-Roltrim is a 250 MHz clocked comparator for an on-die supply-droop detector, built from the 1.8 V core devices of SKY130. It trims its own input offset to below 0.5 mV and keeps the trim as a voltage on a 12 pF MIM capacitor, moved in small steps by charge sharing: a small injection capacitor is reset to a rail and then shared onto the hold. A SystemVerilog controller runs an up/down search at start-up and then recalibrates in the background on one clock in sixteen. It runs from 1.62 to 1.98 V over 0 to 100 C.
+Roltrim is a 250 MHz clocked comparator for an on-die supply-droop detector, built from the 1.8 V core devices of SKY130. It trims its own input offset to below 0.5 mV and keeps the trim as a voltage on a 12 pF MIM capacitor, moved in small steps by charge sharing: a small injection capacitor is reset to a rail and then shared onto the hold. A SystemVerilog controller runs an up/down search after a counted preset at start-up and then recalibrates in the background on one clock in sixteen. The preamp's input pair is cascoded, so the latch's kickback does not turn unequal source impedances into offset. The comparator core (preamp with its input switch, latch, memory switches and trim transconductor) is drawn in Magic and signed off extracted. It runs from 1.62 to 1.98 V over 0 to 100 C.
 
 ```
  inp ───┐                      op/on
  vcal ──┤S├──► preamp ──────────┬──────► StrongARM ──► SR ──► out ──┐
- inn ───────►  (R loads)        │           ▲ clk                   │
-                                │ steered current                   ▼
+ inn ───────►  (cascoded,       │           ▲ clk                   │
+                R loads)        │ steered current                   ▼
  ibias ─► bias ─► tails, vmid   └── trim gm ◄── hold ◄── memory ◄── ctrl (SV)
-                                     ▲ vmid      Chold    switches     │
+          charging branch ─┘         ▲ vmid      Chold    switches     │
                                                  Cinj f/c  ◄───────────┘
 ```
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/roltrim.toml` on the schematic netlists (no block is drawn yet), at the corners of each row: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low), sf (1.62 V, 100 C) and fs (1.98 V, 0 C). The worst value over the row's corners is given, with the corner where it occurred.
+The figures below come from the run folders of the CI run (`bash .ci/run` with an empty HOME) on a clean clone of commit b073dba, read while it was still running, except where a row says otherwise, at the corners of each row: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low), sf (1.62 V, 100 C) and fs (1.98 V, 0 C). The comparator core is simulated as extracted from its layout (capacitance only) in every row except noise, which the specification sets on the schematic. The other blocks (memory capacitors, bias, drivers, SR latch) are schematic with estimated wire loads. The worst value over the row's corners is given with the corner where it occurred.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Residual offset after trim, vos = +-20 mV | +-0.5 mV | -0.070 mV | fs, vos = +20 mV | met, schematic |
-| Residual offset after trim, 10 mismatch seeds | +-0.5 mV | -0.056 mV | tt, seed 5 | met, schematic |
-| Residual offset, stretch | +-0.25 mV | -0.070 mV | fs | met, schematic |
-| Untrimmed offset, 10 mismatch seeds | printed | -3.0 to 3.5 mV | tt | schematic |
-| Wrong decisions after trim, +-1 mV inputs, 57 decisions | 0 | 0 | all corners | met, schematic |
-| Trim range above zero | at least 25 mV | 39.3 mV | slow | met, schematic |
-| Trim range below zero | at least 25 mV | 41.1 mV | sf | met, schematic |
-| Largest fine step in the range | at most 0.2 mV | 0.087 mV | fast | met, schematic |
-| Input-referred noise (estimate from .noise) | at most 250 uV | 230 uV | fast | met, schematic |
-| Decision time at 1 mV overdrive | at most 1.5 ns | 0.85 ns | slow, od = +1 mV | met on the schematic; the row is set on the extracted layout, which is not drawn yet |
-| Drift over 50 us, loop and clock stopped | +-0.3 mV | -0.060 mV | fast, vos = 0 | met, schematic |
-| Power at 250 MHz, logic included | at most 1.1 mW | 0.81 mW (controller 0.066 mW), 0 wrong decisions | tt | met, schematic |
-| Error at the calibration edge, 50 mV on S | +-0.05 mV | 0.0016 mV | slow | met, schematic |
+| Residual offset after trim, vos = +-20 mV, from power-up | +-0.5 mV | -0.125 mV | tt, vos = +20 mV | met |
+| Residual offset after trim, 10 mismatch seeds at tt | +-0.5 mV | -0.139 mV | seed 5 | met |
+| Residual offset, stretch | +-0.25 mV | -0.125 mV | tt, vos = +20 mV | met |
+| Untrimmed offset, 10 mismatch seeds | printed | -5.39 to +1.80 mV | tt | |
+| Wrong decisions after trim, +-1 mV inputs, 53 counted | 0 | 1 | fast, vos = -20 mV | not met, listed in `signoff/pending` (0 at every other corner and vos) |
+| Trim range above zero | at least 25 mV | 40.1 mV | slow | met |
+| Trim range below zero | at least 25 mV | 43.8 mV | sf | met |
+| Largest fine step in the range | at most 0.2 mV | 0.137 mV | fast | met |
+| Input-referred noise (estimate from .noise) | at most 250 uV | 219 uV | fast | met, schematic |
+| Decision time at 1 mV overdrive | at most 1.5 ns | 1.08 ns | slow, od = +1 mV | met |
+| Drift over 50 us, loop and clock stopped | +-0.3 mV | -0.064 mV | fast, vos = +20 mV | met |
+| Power at 250 MHz, logic included | at most 1.1 mW | 0.825 mW (controller 0.068 mW), from a `signoff sim` run on the schematic core before the core was drawn; this CI run's power run was still going when this table was written | tt | met, schematic |
+| Error at the calibration edge, 50 mV on S (own row) | +-0.05 mV | -0.00027 mV | slow | met |
+| Residual with a 16-clock reset from either end of the hold range (own row) | +-0.5 mV | -0.085 mV | slow, hold at the bottom | met |
+| Residual after 17 slots with 50 mV steady on inp (own row) | +-0.5 mV | +0.104 mV | slow | met |
+| Residual and wrong decisions, 2 kOhm on one input, 10 Ohm on the other, vcal on inn (own rows, stretch 0.2 mV) | +-0.5 mV, 0 | residual -0.047 mV and 0 errors at tt with 2 kOhm on inp in this CI run; the other runs were still going. Earlier `signoff sim` runs on the extracted core, before cal flagged the first decision after a slot: residual -0.047 to +0.067 mV at every corner, 0 errors except 4 at fast with 2 kOhm on inp, which the cal change removed (0 of 53 in a rerun at fast) | | met where run |
 | Model fine step against transistors | at most 15% | not built | | open |
 | Logic bench failures, unknown outputs after reset | 0 | not built | | open |
 | Flow slack and routing violations | 0 | not built | | open |
 
-The controller in the power row is the synthesised netlist on the kit's transistor-level cells, on its own supply. The stability and start-up rows of the specification do not apply, because no block has a feedback amplifier or a self-biased loop: the bias runs from ibias and the trim loop is digital. Open items are listed in `signoff/pending`, and the run's verdict is SIGNOFF OPEN until they are built.
+The controller in the power row is the synthesised netlist on the kit's transistor-level cells, on its own supply, with the preset shortened to 8 clocks, which only delays the background that the row measures. The stability and start-up rows of the specification do not apply, because no block has a feedback amplifier or a self-biased loop: the bias runs from ibias, the charging branch is switched by the controller, and the trim loop is digital. The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS, extraction and its own row, the latch decision from clkl at 1 mV with 2 kOhm on inp (at most 1.1 ns). Open items are listed in `signoff/pending`, and the run's verdict is SIGNOFF OPEN until they are built.
+
+## Operating requirements
+
+rst_n must be held low for at least 16 clock cycles with the clock running, after power-up as after any later reset. While rst_n is low, and for 448 clocks after it rises, the controller keeps the hold preset to vmid. The vmid charging branch runs for the first 224 of those clocks and is off for the rest. The search therefore starts 1.79 us after rst_n rises at 250 MHz, with the hold and vmid within 0.5 mV of their final level at every corner, from power-up as from a hold at either end of its range (within 1.5 mV over ten mismatch draws at tt). ready rises when the search ends, 0.1 to 0.7 us later in the trim runs. The two counts are the controller's parameters PRESET_CLOCKS and CHARGE_CLOCKS. They were sized at the slow corner from power-up, where the hold charges through the preset switch and settles last, and at tt with mismatch, where the step left when the charging branch turns off takes longest to settle.
+
+inp and inn may each be driven from 10 Ohm to 2 kOhm, independently, at a common mode of 0.9 V. vcal is tied to inn in use. A decision made while cal is high is not a comparison of inp with inn and must be ignored: cal flags the decision before each calibration decision, the calibration decision itself and the first decision after it, so 13 of every 16 decisions compare inp with inn. ibias is 10 uA into the bias mirror. The clock may stop only low, three clocks after run falls.
 
 ## Getting started
 
-The machine image provides ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenSTA, the sky130A PDK under `$PDK_ROOT` and `signoff`, the project's sign-off command. Python packages are listed in `requirements.txt`, and both commands below install them first.
+The machine image provides ngspice 45 with d_cosim, OpenSTA, the sky130A PDK under `$PDK_ROOT` and `signoff`, the project's sign-off command. Icarus Verilog, Yosys, Magic, Netgen and KLayout come with the image too, and `.ci/run` installs them from Debian's packages where they are missing. Python packages are listed in `requirements.txt`, and both commands below install them first.
 
 ```
-make sim      # the whole circuit at typical: trims itself from reset and prints its trim
-make check    # builds the controller and runs the unit tests
+make sim      # the whole circuit at typical: trims itself from power-up and prints its trim
+make check    # builds the controller and the drawn core, and runs the unit tests
 ```
 
-`make signoff` runs `signoff run signoff/roltrim.toml`, every bench at every corner of its rows. Only a last line of SIGNOFF PASS is signed off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make check`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole CI run on a clean clone took 15 minutes of wall time (50 CPU minutes) on 8 cores, most of it in the 20 trim runs of about 95 CPU seconds each and the power run of about 12 CPU minutes.
+`make signoff` runs `signoff run signoff/roltrim.toml`, every bench at every corner of its rows, and `signoff run signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction and one row on the core). Only a last line of SIGNOFF PASS is signed off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make check`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The CI run behind the table took over 40 minutes of wall time on 8 cores, because it shared the machine with a crossings run for its first 20 minutes; the trim runs from power-up take 130 to 250 CPU seconds each (a warm reset twice that), and there are about 40 of them.
+
+`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passives ranges that the sign-off corners leave out, and writes [doc/crossings.md](doc/crossings.md). It is not part of CI.
+
+The design is explained in [doc/design_review.rst](doc/design_review.rst) (the review of the plan and the cases found on transistors) and [doc/design_notes.md](doc/design_notes.md) (each failure met, with its cause and fix).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | hand-written SPICE, one block a file; `roltrim_analog.spice` wires the leaf cells |
+| `layout/` | the Magic Tcl script that draws roltrim_core from the kit's generators, and its picture script |
 | `rtl/` | the controller `roltrim_ctrl.sv` and its make fragment |
-| `benches/` | ngspice testbenches, their pattern generators and measurement scripts |
-| `scripts/` | synthesis of the controller and its transistor-level netlist |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | unit tests of the measurement scripts; `tests/cases/` holds their inputs |
-| `doc/` | design review and design notes |
-
-## Operating requirements
-
-rst_n must be held low for at least 16 clock cycles with the clock running, after power-up as after any later reset. While rst_n is low, and for 448 clocks after it rises, the controller keeps the hold preset to vmid. The vmid charging branch runs for the first 224 of those clocks and is off for the rest. The search therefore starts 1.79 us after rst_n rises at 250 MHz, with the hold and vmid within 0.5 mV of their final level at every corner, from power-up as from a hold at either end of its range (within 1.5 mV over ten mismatch draws at tt). ready rises when the search ends, 0.1 to 0.7 us later in the trim runs. The two counts are the controller's parameters PRESET_CLOCKS and CHARGE_CLOCKS. They were sized at the slow corner from power-up, where the hold charges through the preset switch and settles last, and at tt with mismatch, where the step left when the charging branch turns off takes longest to settle.
+| `benches/` | ngspice testbenches, their pattern generators and measurement scripts, the cells and benches shared by sign-off and the crossings |
+| `scripts/` | synthesis of the controller, its transistor-level netlist, and the crossings run |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `tests/` | unit tests of the measurement scripts; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `doc/` | design review, design notes, crossings and the layout picture |
