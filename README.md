@@ -29,11 +29,13 @@ The figures below come from the run folders of the CI run (`bash .ci/run` with a
 | Input-referred noise (estimate from .noise) | at most 250 uV | 219 uV | fast | met, schematic |
 | Decision time at 1 mV overdrive | at most 1.5 ns | 1.08 ns | slow, od = +1 mV | met |
 | Drift over 50 us, loop and clock stopped | +-0.3 mV | -0.064 mV | fast, vos = +20 mV | met |
-| Power at 250 MHz, logic included | at most 1.1 mW | 0.825 mW (controller 0.068 mW), from a `signoff sim` run on the schematic core before the core was drawn; this CI run's power run was still going when this table was written | tt | met, schematic |
+| Power at 250 MHz, logic included | at most 1.1 mW | 0.876 mW (controller 0.074 mW), 0 wrong decisions | tt | met |
 | Error at the calibration edge, 50 mV on S (own row) | +-0.05 mV | -0.00027 mV | slow | met |
 | Residual with a 16-clock reset from either end of the hold range (own row) | +-0.5 mV | -0.085 mV | slow, hold at the bottom | met |
 | Residual after 17 slots with 50 mV steady on inp (own row) | +-0.5 mV | +0.104 mV | slow | met |
-| Residual and wrong decisions, 2 kOhm on one input, 10 Ohm on the other, vcal on inn (own rows, stretch 0.2 mV) | +-0.5 mV, 0 | residual -0.047 mV and 0 errors at tt with 2 kOhm on inp in this CI run; the other runs were still going. Earlier `signoff sim` runs on the extracted core, before cal flagged the first decision after a slot: residual -0.047 to +0.067 mV at every corner, 0 errors except 4 at fast with 2 kOhm on inp, which the cal change removed (0 of 53 in a rerun at fast) | | met where run |
+| Residual, 2 kOhm on inp, 10 Ohm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | +0.063 mV | sf | met |
+| Wrong decisions, the same sources (own row) | 0 | 0 | every corner | met |
+| Residual and wrong decisions, 10 Ohm on inp, 2 kOhm on inn (own rows) | +-0.5 mV, 0 | -0.031 mV, 0 errors | tt | met at tt; the runs at the other corners were still going when this table was written. Earlier `signoff sim` runs on the extracted core gave -0.036 to +0.067 mV and 0 errors at every corner |
 | Model fine step against transistors | at most 15% | not built | | open |
 | Logic bench failures, unknown outputs after reset | 0 | not built | | open |
 | Flow slack and routing violations | 0 | not built | | open |
