@@ -240,3 +240,6 @@ With 2 kOhm on inn the error now stays under 3 mV at the output, against 6.5 to 
 
 ## Crossings run across two merges
 The one complete run of `make crossings` (doc/crossings.md, 60 results, all met) started on commit 9d058ab, before the drive change for S and the extended cal flag were merged. Its noise, range, slot, decision and drift runs finished on that tree. Its trim runs go through the four crossings one after another, and the later ones loaded the netlists and the controller after the merges, so doc/crossings.md names the commit at which the run started, not every netlist it used. A rerun on the final tree was started and stopped to free the cores for CI, so no crossing figure comes from the final tree alone.
+
+## Planted circuit fault that stopped its bench
+The first planted circuit slip left out the first inverter of the latch clock buffer, so the latch evaluated while clk was low. The decision bench then read 3.01 ns at od = +1 mV at slow, but at od = -1 mV all four decisions at 1 mV went the wrong way, and the bench stops with an error when a decision is wrong, because a decision time has no meaning there. signoff counts a stopped bench as an error of the fault's run, not as a catch, so CI on b073dba failed on faults. The planted slip is now the output inverter's PMOS drawn 1.5 um long instead of 0.15 um (tests/faults/out_buffer_pmos_long.patch). `signoff sim signoff/roltrim.toml decision --corner slow` on a patched copy read 1.97 ns at od = +1 mV (rising out) and 1.20 ns at od = -1 mV, with every decision right, so the row fails with a value. Two slips tried before on the clock buffer (its stages at the inverter's default sizes) left 1.47 ns, within the limit.
