@@ -105,7 +105,11 @@ vtbase t_base_n 0 {t_base}
 vwarm warm_n 0 {warm_on}
 vtie tie_n 0 {tie}
 
-.tran 50p {t_r+10n} uic
+* The step is held to 25 ps, because the latch regenerates with a time constant of a few tens
+* of picoseconds at fast. With steps of 35 ps or more the solver moved the latch's trip point by
+* up to 0.6 mV input-referred in a short bench, and it moved differently for a steady input
+* than for an alternating one, so the loop trimmed to the wrong point for the pattern.
+.tran 50p {t_r+10n} 0 25p uic
 
 .meas tran untrimmed_mv find par('1000*v(trk1)') at={t_u}
 .meas tran residual_mv find par('1000*v(trk2)') at={t_r}
