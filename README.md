@@ -14,15 +14,15 @@ Roltrim is a 250 MHz clocked comparator for an on-die supply-droop detector, bui
 
 ## Results
 
-The figures below come from the run folders of the CI run (`bash .ci/run` with an empty HOME) on a clean clone of commit b073dba, which ended in SIGNOFF FAIL only because its circuit fault stopped the decision bench instead of moving its figure (now listed in `signoff/pending`), at the corners of each row: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low), sf (1.62 V, 100 C) and fs (1.98 V, 0 C). The comparator core is simulated as extracted from its layout (capacitance only) in every row except noise, which the specification sets on the schematic. The other blocks (memory capacitors, bias, drivers, SR latch) are schematic with estimated wire loads. The worst value over the row's corners is given with the corner where it occurred.
+The figures below come from the run folders of the CI run (`bash .ci/run` with an empty HOME) on a clean clone of commit 642d210, which ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the comparator, with only the rows of the parts not built yet open, at the corners of each row: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low), sf (1.62 V, 100 C) and fs (1.98 V, 0 C). The comparator core is simulated as extracted from its layout (capacitance only) in every row except noise, which the specification sets on the schematic: each run's `cells.spice` holds roltrim_core as extracted by Magic. signoff's own table of values marks every row "schematic"; the other blocks (memory capacitors, bias, drivers, SR latch) have no layout and are schematic with estimated wire loads. The worst value over the row's corners is given with the corner where it occurred.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Residual offset after trim, vos = +-20 mV, from power-up | +-0.5 mV | -0.125 mV | tt, vos = +20 mV | met |
-| Residual offset after trim, 10 mismatch seeds at tt | +-0.5 mV | -0.139 mV | seed 5 | met |
-| Residual offset, stretch | +-0.25 mV | -0.125 mV | tt, vos = +20 mV | met |
-| Untrimmed offset, 10 mismatch seeds | printed | -5.39 to +1.80 mV | tt | |
-| Wrong decisions after trim, +-1 mV inputs, 53 counted | 0 | 1 | fast, vos = -20 mV | not met, listed in `signoff/pending` (0 at every other corner and vos) |
+| Residual offset after trim, vos = +-20 mV, from power-up | +-0.5 mV | -0.101 mV | slow, vos = +20 mV | met |
+| Residual offset after trim, 10 mismatch seeds at tt | +-0.5 mV | -0.057 mV | seed 10 | met |
+| Residual offset, stretch | +-0.25 mV | -0.101 mV | slow, vos = +20 mV | met |
+| Untrimmed offset, 10 mismatch seeds | printed | -4.88 to +1.88 mV | tt | |
+| Wrong decisions after trim, +-1 mV inputs, 53 counted | 0 | 0 | every corner, vos = +-20 mV | met |
 | Trim range above zero | at least 25 mV | 40.1 mV | slow | met |
 | Trim range below zero | at least 25 mV | 43.8 mV | sf | met |
 | Largest fine step in the range | at most 0.2 mV | 0.137 mV | fast | met |
@@ -31,17 +31,17 @@ The figures below come from the run folders of the CI run (`bash .ci/run` with a
 | Drift over 50 us, loop and clock stopped | +-0.3 mV | -0.064 mV | fast, vos = +20 mV | met |
 | Power at 250 MHz, logic included | at most 1.1 mW | 0.876 mW (controller 0.074 mW), 0 wrong decisions | tt | met |
 | Error at the calibration edge, 50 mV on S (own row) | +-0.05 mV | -0.00027 mV | slow | met |
-| Residual with a 16-clock reset from either end of the hold range (own row) | +-0.5 mV | -0.085 mV | slow, hold at the bottom | met |
+| Residual with a 16-clock reset from either end of the hold range (own row) | +-0.5 mV | +0.091 mV | fast, hold at the top | met |
 | Residual after 17 slots with 50 mV steady on inp (own row) | +-0.5 mV | +0.104 mV | slow | met |
-| Residual, 2 kOhm on inp, 10 Ohm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | +0.063 mV | sf | met |
+| Residual, 2 kOhm on inp, 10 Ohm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | +0.064 mV | sf | met |
 | Wrong decisions, the same sources (own row) | 0 | 0 | every corner | met |
-| Residual, 10 Ohm on inp, 2 kOhm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | +0.067 mV | sf | met |
+| Residual, 10 Ohm on inp, 2 kOhm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | -0.071 mV | sf | met |
 | Wrong decisions, the same sources (own row) | 0 | 0 | every corner | met |
 | Model fine step against transistors | at most 15% | not built | | open |
 | Logic bench failures, unknown outputs after reset | 0 | not built | | open |
 | Flow slack and routing violations | 0 | not built | | open |
 
-The controller in the power row is the synthesised netlist on the kit's transistor-level cells, on its own supply, with the preset shortened to 8 clocks, which only delays the background that the row measures. The stability and start-up rows of the specification do not apply, because no block has a feedback amplifier or a self-biased loop: the bias runs from ibias, the charging branch is switched by the controller, and the trim loop is digital. The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS, extraction and its own row, the latch decision from clkl at 1 mV with 2 kOhm on inp (at most 1.1 ns). Open items are listed in `signoff/pending`, and the run's verdict is SIGNOFF OPEN until they are built.
+The controller in the power row is the synthesised netlist on the kit's transistor-level cells, on its own supply, with the preset shortened to 8 clocks, which only delays the background that the row measures. The stability and start-up rows of the specification do not apply, because no block has a feedback amplifier or a self-biased loop: the bias runs from ibias, the charging branch is switched by the controller, and the trim loop is digital. The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS, extraction and its own row, the latch decision from clkl at 1 mV with 2 kOhm on inp (at most 1.1 ns). In the same run the decision bench gave out delays from the clock pin of 0.69 to 1.08 ns at slow, from 50 mV and 1 mV of overdrive, and both planted faults were caught: the capacitor plates shorted in the layout script by LVS, and the output inverter's PMOS drawn 1.5 um long by the decision time row. Open items are listed in `signoff/pending`, and the run's verdict is SIGNOFF OPEN until they are built.
 
 ## Operating requirements
 
@@ -58,7 +58,7 @@ make sim      # the whole circuit at typical: trims itself from power-up and pri
 make check    # builds the controller and the drawn core, and runs the unit tests
 ```
 
-`make signoff` runs `signoff run signoff/roltrim.toml`, every bench at every corner of its rows, and `signoff run signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction and one row on the core). Only a last line of SIGNOFF PASS is signed off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make check`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The CI run behind the table took over 40 minutes of wall time on 8 cores, because it shared the machine with a crossings run for its first 20 minutes; the trim runs from power-up take 130 to 250 CPU seconds each (a warm reset twice that), and there are about 40 of them.
+`make signoff` runs `signoff run signoff/roltrim.toml`, every bench at every corner of its rows, and `signoff run signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction and one row on the core). Only a last line of SIGNOFF PASS is signed off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make check`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The CI run behind the table took 2358 s of wall time on 8 cores (276 CPU minutes), with no other simulation on the machine, against an aim of 30 minutes. Most of it is the 36 trim runs from power-up: one at tt takes about 370 CPU seconds with the 25 ps time step that the latch needs at fast (256 s with the 50 ps step used before; both measured outside CI), a warm reset runs two trims, and the aim of 3 CPU minutes a run is not met.
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passives ranges that the sign-off corners leave out, and writes [doc/crossings.md](doc/crossings.md). It is not part of CI.
 
