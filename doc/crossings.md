@@ -13,7 +13,7 @@ bench is run once at these crossings, outside CI, from benches/crossings.toml:
 | slow_passives_low | ss | 1.62 V | 0 C | low |
 | fast_passives_high | ff | 1.98 V | 100 C | high |
 
-Each row below comes from the command in its last column, which runs the bench at every crossing, on the tree at commit 9d058ab,
+Each row below comes from the command in its last column, which runs the bench at every crossing, on the tree at commit a1a2b87,
 with the cells of benches/roltrim.benches.toml, the same as in sign-off (the extracted core
 and the other blocks' schematics). Every bounded row of the specification that the run's figure feeds is judged against its
 limit, whatever corners the row names in sign-off. Mismatch rows are not run here.
@@ -21,13 +21,13 @@ limit, whatever corners the row names in sign-off. Mismatch rows are not run her
 
 | Bench | Crossing | Parameters | Row | Value | Limit | Result | Command |
 |---|---|---|---|---|---|---|---|
-| noise | slow_high_supply | - | noise | 132.4 | at most 250 uV | met | `signoff sim benches/crossings.toml noise --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/noise` |
-| noise | fast_low_supply | - | noise | 222.7 | at most 250 uV | met | `signoff sim benches/crossings.toml noise --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/noise` |
-| noise | slow_passives_low | - | noise | 176 | at most 250 uV | met | `signoff sim benches/crossings.toml noise --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/noise` |
-| noise | fast_passives_high | - | noise | 175.6 | at most 250 uV | met | `signoff sim benches/crossings.toml noise --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/noise` |
+| noise | slow_high_supply | - | noise | 131.2 | at most 250 uV | met | `signoff sim benches/crossings.toml noise --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/noise` |
+| noise | fast_low_supply | - | noise | 221.4 | at most 250 uV | met | `signoff sim benches/crossings.toml noise --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/noise` |
+| noise | slow_passives_low | - | noise | 174.9 | at most 250 uV | met | `signoff sim benches/crossings.toml noise --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/noise` |
+| noise | fast_passives_high | - | noise | 174.6 | at most 250 uV | met | `signoff sim benches/crossings.toml noise --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/noise` |
 | range | slow_high_supply | - | trim_range_up | 52.26 | at least 25 mV | met | `signoff sim benches/crossings.toml range --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/range` |
 | range | slow_high_supply | - | trim_range_down | 45.24 | at least 25 mV | met | `signoff sim benches/crossings.toml range --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/range` |
-| range | slow_high_supply | - | fine_step | 0.09972 | at most 0.2 mV | met | `signoff sim benches/crossings.toml range --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/range` |
+| range | slow_high_supply | - | fine_step | 0.0997 | at most 0.2 mV | met | `signoff sim benches/crossings.toml range --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/range` |
 | range | fast_low_supply | - | trim_range_up | 61.37 | at least 25 mV | met | `signoff sim benches/crossings.toml range --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/range` |
 | range | fast_low_supply | - | trim_range_down | 46.56 | at least 25 mV | met | `signoff sim benches/crossings.toml range --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/range` |
 | range | fast_low_supply | - | fine_step | 0.1026 | at most 0.2 mV | met | `signoff sim benches/crossings.toml range --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/range` |
@@ -37,47 +37,47 @@ limit, whatever corners the row names in sign-off. Mismatch rows are not run her
 | range | fast_passives_high | - | trim_range_up | 62.64 | at least 25 mV | met | `signoff sim benches/crossings.toml range --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/range` |
 | range | fast_passives_high | - | trim_range_down | 43.41 | at least 25 mV | met | `signoff sim benches/crossings.toml range --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/range` |
 | range | fast_passives_high | - | fine_step | 0.1267 | at most 0.2 mV | met | `signoff sim benches/crossings.toml range --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/range` |
-| slot | slow_high_supply | - | slot_error | -4.712e-06 | at least -0.05 mV, at most 0.05 mV | met | `signoff sim benches/crossings.toml slot --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/slot` |
-| slot | fast_low_supply | - | slot_error | -0.0001449 | at least -0.05 mV, at most 0.05 mV | met | `signoff sim benches/crossings.toml slot --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/slot` |
-| slot | slow_passives_low | - | slot_error | -0.0004891 | at least -0.05 mV, at most 0.05 mV | met | `signoff sim benches/crossings.toml slot --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/slot` |
-| slot | fast_passives_high | - | slot_error | -1.238e-05 | at least -0.05 mV, at most 0.05 mV | met | `signoff sim benches/crossings.toml slot --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/slot` |
-| decision | slow_high_supply | od = 0.001 | decision_time | 0.6201 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od0.001 --at od=0.001` |
-| decision | fast_low_supply | od = 0.001 | decision_time | 0.6747 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od0.001 --at od=0.001` |
-| decision | slow_passives_low | od = 0.001 | decision_time | 0.9621 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od0.001 --at od=0.001` |
-| decision | fast_passives_high | od = 0.001 | decision_time | 0.4966 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od0.001 --at od=0.001` |
-| decision | slow_high_supply | od = -0.001 | decision_time | 0.5554 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od-0.001 --at od=-0.001` |
-| decision | fast_low_supply | od = -0.001 | decision_time | 0.6073 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od-0.001 --at od=-0.001` |
-| decision | slow_passives_low | od = -0.001 | decision_time | 0.8356 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od-0.001 --at od=-0.001` |
-| decision | fast_passives_high | od = -0.001 | decision_time | 0.4538 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od-0.001 --at od=-0.001` |
-| drift | slow_high_supply | vos = 0 | drift | 4.745e-05 | at least -0.3 mV, at most 0.3 mV | met | `signoff sim benches/crossings.toml drift --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/drift_vos0 --at vos=0` |
-| drift | fast_low_supply | vos = 0 | drift | -0.06193 | at least -0.3 mV, at most 0.3 mV | met | `signoff sim benches/crossings.toml drift --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/drift_vos0 --at vos=0` |
-| drift | slow_passives_low | vos = 0 | drift | 2.576e-05 | at least -0.3 mV, at most 0.3 mV | met | `signoff sim benches/crossings.toml drift --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/drift_vos0 --at vos=0` |
-| drift | fast_passives_high | vos = 0 | drift | -0.04045 | at least -0.3 mV, at most 0.3 mV | met | `signoff sim benches/crossings.toml drift --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/drift_vos0 --at vos=0` |
-| trim | slow_high_supply | vos = 0.02 | residual_offset | -0.1055 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
-| trim | slow_high_supply | vos = 0.02 | residual_offset_stretch | -0.1055 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
+| slot | slow_high_supply | - | slot_error | -1.52e-06 | at least -0.05 mV, at most 0.05 mV | met | `signoff sim benches/crossings.toml slot --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/slot` |
+| slot | fast_low_supply | - | slot_error | -0.0001185 | at least -0.05 mV, at most 0.05 mV | met | `signoff sim benches/crossings.toml slot --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/slot` |
+| slot | slow_passives_low | - | slot_error | -0.0004671 | at least -0.05 mV, at most 0.05 mV | met | `signoff sim benches/crossings.toml slot --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/slot` |
+| slot | fast_passives_high | - | slot_error | -4.691e-06 | at least -0.05 mV, at most 0.05 mV | met | `signoff sim benches/crossings.toml slot --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/slot` |
+| decision | slow_high_supply | od = 0.001 | decision_time | 0.6204 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od0.001 --at od=0.001` |
+| decision | fast_low_supply | od = 0.001 | decision_time | 0.6749 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od0.001 --at od=0.001` |
+| decision | slow_passives_low | od = 0.001 | decision_time | 0.963 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od0.001 --at od=0.001` |
+| decision | fast_passives_high | od = 0.001 | decision_time | 0.4969 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od0.001 --at od=0.001` |
+| decision | slow_high_supply | od = -0.001 | decision_time | 0.5557 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od-0.001 --at od=-0.001` |
+| decision | fast_low_supply | od = -0.001 | decision_time | 0.6075 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od-0.001 --at od=-0.001` |
+| decision | slow_passives_low | od = -0.001 | decision_time | 0.8363 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od-0.001 --at od=-0.001` |
+| decision | fast_passives_high | od = -0.001 | decision_time | 0.454 | at most 1.5 ns | met | `signoff sim benches/crossings.toml decision --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/decision_od-0.001 --at od=-0.001` |
+| drift | slow_high_supply | vos = 0 | drift | 4.391e-05 | at least -0.3 mV, at most 0.3 mV | met | `signoff sim benches/crossings.toml drift --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/drift_vos0 --at vos=0` |
+| drift | fast_low_supply | vos = 0 | drift | -0.06199 | at least -0.3 mV, at most 0.3 mV | met | `signoff sim benches/crossings.toml drift --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/drift_vos0 --at vos=0` |
+| drift | slow_passives_low | vos = 0 | drift | 2.357e-06 | at least -0.3 mV, at most 0.3 mV | met | `signoff sim benches/crossings.toml drift --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/drift_vos0 --at vos=0` |
+| drift | fast_passives_high | vos = 0 | drift | -0.04048 | at least -0.3 mV, at most 0.3 mV | met | `signoff sim benches/crossings.toml drift --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/drift_vos0 --at vos=0` |
+| trim | slow_high_supply | vos = 0.02 | residual_offset | 1.693e-06 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
+| trim | slow_high_supply | vos = 0.02 | residual_offset_stretch | 1.693e-06 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
 | trim | slow_high_supply | vos = 0.02 | function_typical | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
 | trim | slow_high_supply | vos = 0.02 | function | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
-| trim | fast_low_supply | vos = 0.02 | residual_offset | -0.0643 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
-| trim | fast_low_supply | vos = 0.02 | residual_offset_stretch | -0.0643 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
+| trim | fast_low_supply | vos = 0.02 | residual_offset | 0.03868 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
+| trim | fast_low_supply | vos = 0.02 | residual_offset_stretch | 0.03868 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
 | trim | fast_low_supply | vos = 0.02 | function_typical | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
 | trim | fast_low_supply | vos = 0.02 | function | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
-| trim | slow_passives_low | vos = 0.02 | residual_offset | -0.01568 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
-| trim | slow_passives_low | vos = 0.02 | residual_offset_stretch | -0.01568 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
+| trim | slow_passives_low | vos = 0.02 | residual_offset | -0.1091 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
+| trim | slow_passives_low | vos = 0.02 | residual_offset_stretch | -0.1091 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
 | trim | slow_passives_low | vos = 0.02 | function_typical | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
 | trim | slow_passives_low | vos = 0.02 | function | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
-| trim | fast_passives_high | vos = 0.02 | residual_offset | 0.04784 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
-| trim | fast_passives_high | vos = 0.02 | residual_offset_stretch | 0.04784 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
+| trim | fast_passives_high | vos = 0.02 | residual_offset | 0.02847 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
+| trim | fast_passives_high | vos = 0.02 | residual_offset_stretch | 0.02847 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
 | trim | fast_passives_high | vos = 0.02 | function_typical | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
 | trim | fast_passives_high | vos = 0.02 | function | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos0.02 --at vos=0.02` |
-| trim | slow_high_supply | vos = -0.02 | residual_offset | 0.00757 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
-| trim | slow_high_supply | vos = -0.02 | residual_offset_stretch | 0.00757 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
+| trim | slow_high_supply | vos = -0.02 | residual_offset | 0.03915 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
+| trim | slow_high_supply | vos = -0.02 | residual_offset_stretch | 0.03915 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
 | trim | slow_high_supply | vos = -0.02 | function | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
-| trim | fast_low_supply | vos = -0.02 | residual_offset | 0.01237 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
-| trim | fast_low_supply | vos = -0.02 | residual_offset_stretch | 0.01237 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
+| trim | fast_low_supply | vos = -0.02 | residual_offset | 0.04516 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
+| trim | fast_low_supply | vos = -0.02 | residual_offset_stretch | 0.04516 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
 | trim | fast_low_supply | vos = -0.02 | function | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
-| trim | slow_passives_low | vos = -0.02 | residual_offset | 0.0691 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
-| trim | slow_passives_low | vos = -0.02 | residual_offset_stretch | 0.0691 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
+| trim | slow_passives_low | vos = -0.02 | residual_offset | -0.06511 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
+| trim | slow_passives_low | vos = -0.02 | residual_offset_stretch | -0.06511 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
 | trim | slow_passives_low | vos = -0.02 | function | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
-| trim | fast_passives_high | vos = -0.02 | residual_offset | 0.1167 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
-| trim | fast_passives_high | vos = -0.02 | residual_offset_stretch | 0.1167 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
+| trim | fast_passives_high | vos = -0.02 | residual_offset | 0.05006 | at least -0.5 mV, at most 0.5 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
+| trim | fast_passives_high | vos = -0.02 | residual_offset_stretch | 0.05006 | at least -0.25 mV, at most 0.25 mV | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |
 | trim | fast_passives_high | vos = -0.02 | function | 0 | at most 0 | met | `signoff sim benches/crossings.toml trim --corner slow_high_supply,fast_low_supply,slow_passives_low,fast_passives_high --samples 0 -j 1 --out build/crossings/trim_vos-0.02 --at vos=-0.02` |

@@ -250,3 +250,4 @@ The function row counted 1 wrong decision in 53 at fast with vos = -20 mV on the
 A short bench with the core, the bias, the capacitors, the drivers and the SR latch placed at the deck's top (not kept in the project) held the hold at 0.692 V through 1 MOhm, put -20 mV plus a step on inp, and stepped the input to find where the latch tripped. With the time step held to 2, 5, 20 or 30 ps it tripped at op - on = -1.9 mV, whether the input was steady or alternating by +-1 mV. With 35 ps it tripped between -4.3 and -3.2 mV, and with 50 ps near -5 mV. The latch regenerates with a time constant of a few tens of picoseconds at fast, and the trim bench let the solver take 50 ps steps (its print step), so the trip point it simulated depended on the steps taken through each evaluation, and the loop trimmed to a point that did not hold for the pattern. The circuit was not at fault.
 
 The trim bench now holds the step to 25 ps. A run at fast with vos = -20 mV then made no wrong decision in 53 (residual +0.093 mV), and a run at tt with vos = +20 mV gave a residual of +0.023 mV where the 50 ps step gave -0.125 mV, the worst residual of the last CI run. The cost is 369 CPU seconds for that tt run against 256 s before, both over the 3 CPU minutes that the trim runs are meant to stay under. The decision, core and slot benches already hold their step to 10 ps. The power bench holds its step to 0.5 ns; its figure is the supply current, and its count of wrong decisions is printed but not a row. CI on 642d210 then counted no wrong decision in any of its 36 trim runs (53 decisions counted in each, 222 in the two with a steady input), and the worst residual of the +-20 mV rows fell from -0.125 mV (tt) to -0.101 mV (slow).
+`make crossings` was then run again on commit a1a2b87 alone on the machine, with the trim bench's 25 ps step, and doc/crossings.md now comes from that run: 60 results, all met, every netlist from that tree. It took 34 minutes of wall time, most of it the two trim commands, whose four crossings run one after another.
