@@ -239,7 +239,9 @@ We read the error with a short bench on the analog top (not kept in the project)
 With 2 kOhm on inn the error now stays under 3 mV at the output, against 6.5 to 9 mV for 1 mV of input. With 2 kOhm on inp it still spans -6.7 to +13.5 mV over the corners, because what is left is the difference between two large transients (the gates dip together by 30 to 40 mV while S turns over, and only the 10 Ohm side follows quickly). The trim runs with tie = 1 and vos = 0 make no wrong decision at any corner with 2 kOhm on inn, nor at tt, slow, sf and fs with 2 kOhm on inp, but 4 of 57 at fast with 2 kOhm on inp. Their residuals lie between -0.047 and +0.067 mV. The background pattern gives the first decision after a slot +1 mV in every run, so the trim runs do not see the slow corner's error, which has the other sign. The drivers and S's sizes alone have not closed this, so cal now stays high for one more clock and flags the first decision after a slot as well. The cost is one input decision in sixteen (13 of 16 compare inp with inn instead of 14). A trim run at fast with 2 kOhm on inp and vcal on inn (`signoff sim`, extracted core) then counted 0 wrong decisions in 53, with a residual of +0.001 mV.
 
 ## Crossings run across two merges
-The one complete run of `make crossings` (doc/crossings.md, 60 results, all met) started on commit 9d058ab, before the drive change for S and the extended cal flag were merged. Its noise, range, slot, decision and drift runs finished on that tree. Its trim runs go through the four crossings one after another, and the later ones loaded the netlists and the controller after the merges, so doc/crossings.md names the commit at which the run started, not every netlist it used. A rerun on the final tree was started and stopped to free the cores for CI, so no crossing figure comes from the final tree alone.
+The first complete run of `make crossings` (60 results, all met) started on commit 9d058ab, before the drive change for S and the extended cal flag were merged. Its noise, range, slot, decision and drift runs finished on that tree. Its trim runs go through the four crossings one after another, and the later ones loaded the netlists and the controller after the merges, so its record named the commit at which the run started, not every netlist it used. A rerun on the final tree was started and stopped to free the cores for CI, so no crossing figure came from one tree alone.
+
+`make crossings` was then run again on commit a1a2b87 alone on the machine, with the trim bench's 25 ps step, and doc/crossings.md now comes from that run: 60 results, all met, every netlist from that tree. It took 34 minutes of wall time, most of it the two trim commands, whose four crossings run one after another.
 
 ## Planted circuit fault that stopped its bench
 The first planted circuit slip left out the first inverter of the latch clock buffer, so the latch evaluated while clk was low. The decision bench then read 3.01 ns at od = +1 mV at slow, but at od = -1 mV all four decisions at 1 mV went the wrong way, and the bench stops with an error when a decision is wrong, because a decision time has no meaning there. signoff counts a stopped bench as an error of the fault's run, not as a catch, so CI on b073dba failed on faults. The planted slip is now the output inverter's PMOS drawn 1.5 um long instead of 0.15 um (tests/faults/out_buffer_pmos_long.patch). `signoff sim signoff/roltrim.toml decision --corner slow` on a patched copy read 1.97 ns at od = +1 mV (rising out) and 1.20 ns at od = -1 mV, with every decision right, so the row fails with a value. Two slips tried before on the clock buffer (its stages at the inverter's default sizes) left 1.47 ns, within the limit.
@@ -250,4 +252,3 @@ The function row counted 1 wrong decision in 53 at fast with vos = -20 mV on the
 A short bench with the core, the bias, the capacitors, the drivers and the SR latch placed at the deck's top (not kept in the project) held the hold at 0.692 V through 1 MOhm, put -20 mV plus a step on inp, and stepped the input to find where the latch tripped. With the time step held to 2, 5, 20 or 30 ps it tripped at op - on = -1.9 mV, whether the input was steady or alternating by +-1 mV. With 35 ps it tripped between -4.3 and -3.2 mV, and with 50 ps near -5 mV. The latch regenerates with a time constant of a few tens of picoseconds at fast, and the trim bench let the solver take 50 ps steps (its print step), so the trip point it simulated depended on the steps taken through each evaluation, and the loop trimmed to a point that did not hold for the pattern. The circuit was not at fault.
 
 The trim bench now holds the step to 25 ps. A run at fast with vos = -20 mV then made no wrong decision in 53 (residual +0.093 mV), and a run at tt with vos = +20 mV gave a residual of +0.023 mV where the 50 ps step gave -0.125 mV, the worst residual of the last CI run. The cost is 369 CPU seconds for that tt run against 256 s before, both over the 3 CPU minutes that the trim runs are meant to stay under. The decision, core and slot benches already hold their step to 10 ps. The power bench holds its step to 0.5 ns; its figure is the supply current, and its count of wrong decisions is printed but not a row. CI on 642d210 then counted no wrong decision in any of its 36 trim runs (53 decisions counted in each, 222 in the two with a steady input), and the worst residual of the +-20 mV rows fell from -0.125 mV (tt) to -0.101 mV (slow).
-`make crossings` was then run again on commit a1a2b87 alone on the machine, with the trim bench's 25 ps step, and doc/crossings.md now comes from that run: 60 results, all met, every netlist from that tree. It took 34 minutes of wall time, most of it the two trim commands, whose four crossings run one after another.
