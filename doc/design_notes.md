@@ -161,7 +161,7 @@ The planted fault used to read each capacitor's bottom-plate net from the top pl
 ### Open points
 
 - (Closed by "First decision after a slot with unequal sources" below, where cal now also flags this decision.) The first decision after S returns to inp has little margin even on the schematic. A bench that ties vcal to inn and alternates the input by 1 mV (a copy of the core bench with a calibration slot, not kept in the project) reads op - on at that sampling edge as -0.33 mV at tt, -0.72 mV at slow and -1.35 mV at fast, where -6 to -7 mV is the settled value. On the drawing before the cascode diode was added it read +4.0, +3.1 and +1.6 mV, and it was not repeated on the present one. The trim bench, whose vcal has its own 1 kOhm source, makes no wrong decision at any corner that was run (table above), but the case needs more time between S's return and the next evaluation, or a dummy whose far side sees the same source as S, before it can be called safe.
-- The trim runs with unequal source impedances, the warm reset, the mismatch seeds and the power run were not repeated on the drawn core, nor were trim at tt with vos = -20 mV and fs with vos = +20 mV. On the present drawing only trim at tt with vos = +20 mV was run.
+- (Closed: CI on 642d210 ran every one of them on the drawn core.) The trim runs with unequal source impedances, the warm reset, the mismatch seeds and the power run were not repeated on the drawn core, nor were trim at tt with vos = -20 mV and fs with vos = +20 mV. On the present drawing only trim at tt with vos = +20 mV was run.
 
 ## Range and slot benches on the drawn core
 
