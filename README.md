@@ -58,7 +58,7 @@ make sim      # the whole circuit at typical: trims itself from power-up and pri
 make check    # builds the controller and the drawn core, and runs the unit tests
 ```
 
-`make signoff` runs `signoff run signoff/roltrim.toml`, every bench at every corner of its rows, and `signoff run signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction and one row on the core). Only a last line of SIGNOFF PASS is signed off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make check`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The CI run behind the table took 2358 s of wall time on 8 cores (276 CPU minutes), with no other simulation on the machine, against an aim of 30 minutes. Most of it is the 36 trim runs from power-up: one at tt takes about 370 CPU seconds with the 25 ps time step that the latch needs at fast (256 s with the 50 ps step used before; both measured outside CI), a warm reset runs two trims, and the aim of 3 CPU minutes a run is not met.
+`make signoff` runs `signoff run signoff/roltrim.toml`, every bench at every corner of its rows, and `signoff run signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction and one row on the core). Only a last line of SIGNOFF PASS is signed off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make check`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The CI run behind the table took 2358 s of wall time on 8 cores (276 CPU minutes), with no other simulation on the machine, against an aim of 30 minutes; a second CI run on 68eff84 gave the same figures in 2650 s. Most of it is the 36 trim runs from power-up: one at tt takes about 370 CPU seconds with the 25 ps time step that the latch needs at fast (256 s with the 50 ps step used before; both measured outside CI), a warm reset runs two trims, and the aim of 3 CPU minutes a run is not met.
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passives ranges that the sign-off corners leave out, and writes [doc/crossings.md](doc/crossings.md). It is not part of CI.
 
