@@ -247,8 +247,8 @@ The first complete run of `make crossings` (60 results, all met) started on comm
 The first planted circuit slip left out the first inverter of the latch clock buffer, so the latch evaluated while clk was low. The decision bench then read 3.01 ns at od = +1 mV at slow, but at od = -1 mV all four decisions at 1 mV went the wrong way, and the bench stops with an error when a decision is wrong, because a decision time has no meaning there. signoff counts a stopped bench as an error of the fault's run, not as a catch, so CI on b073dba failed on faults. The planted slip is now the output inverter's PMOS drawn 1.5 um long instead of 0.15 um (tests/faults/out_buffer_pmos_long.patch). `signoff sim signoff/roltrim.toml decision --corner slow` on a patched copy read 1.97 ns at od = +1 mV (rising out) and 1.20 ns at od = -1 mV, with every decision right, so the row fails with a value. Two slips tried before on the clock buffer (its stages at the inverter's default sizes) left 1.47 ns, within the limit.
 
 ## Wrong decision at fast from the trim bench's time step
-The function row counted 1 wrong decision in 53 at fast with vos = -20 mV on the extracted core: the first input decision of the background window, +1 mV decided low. The same deck run with ngspice's default start-up file made no error, and with signoff's (a different matrix solver) it made one, so the decision sat on the comparator's trip point. A dump of that run showed why. With vin at 0 before the window the latch tripped at op - on = -6.16 mV at the clock edge, and the loop had trimmed to that point, but in the window it tripped near -1.45 mV, where the +1 mV input put op - on. Every node of the preamp and latch was the same at the failing decision and at the next +1 mV decision, which went right.
+The function row counted 1 wrong decision in 53 at fast with vos = -20 mV on the extracted core: the first input decision of the background window, +1 mV decided low. The same deck run without a start-up file made no error, and with signoff's (which sets one thread and ngbehavior=hsa) it made one, so the decision sat on the comparator's trip point. A dump of that run showed why. With vin at 0 before the window the latch tripped at op - on = -6.16 mV at the clock edge, and the loop had trimmed to that point, but in the window it tripped near -1.45 mV, where the +1 mV input put op - on. Every node of the preamp and latch was the same at the failing decision and at the next +1 mV decision, which went right.
 
-A short bench with the core, the bias, the capacitors, the drivers and the SR latch placed at the deck's top (not kept in the project) held the hold at 0.692 V through 1 MOhm, put -20 mV plus a step on inp, and stepped the input to find where the latch tripped. With the time step held to 2, 5, 20 or 30 ps it tripped near op - on = -1.9 mV, whether the input was steady or alternating by +-1 mV. With 35 ps it tripped between -4.3 and -3.2 mV, and with 50 ps near -5 mV. The latch regenerates with a time constant of a few tens of picoseconds at fast, and the trim bench let the solver take 50 ps steps (its print step), so the trip point it simulated depended on the steps taken through each evaluation, and the loop trimmed to a point that did not hold for the pattern. The circuit itself was not the cause.
+A short bench with the core, the bias, the capacitors, the drivers and the SR latch placed at the deck's top (not kept in the project) held the hold at 0.692 V through 1 MOhm, put -20 mV plus a step on inp, and stepped the input to find where the latch tripped. With the time step held to 2, 5, 20 or 30 ps a steady input tripped it near op - on = -1.9 mV, and with a 10 ps step an input alternating by +-1 mV about that point was decided right every time. With 35 ps it tripped between -4.3 and -3.2 mV, and with 50 ps near -5 mV. The latch regenerates with a time constant of a few tens of picoseconds at fast, and the trim bench let the solver take 50 ps steps (its print step), so the trip point it simulated depended on the steps taken through each evaluation, and the loop trimmed to a point that did not hold for the pattern. The circuit itself was not the cause.
 
 The trim bench now holds the step to 25 ps. A run at fast with vos = -20 mV then made no wrong decision in 53 (residual +0.093 mV), and a run at tt with vos = +20 mV gave a residual of +0.023 mV where the 50 ps step gave -0.125 mV, the worst residual of the last CI run. The cost is 369 CPU seconds for that tt run against 256 s before, both over the 3 CPU minutes that the trim runs are meant to stay under. The decision, core and slot benches already hold their step to 10 ps. The power bench holds its step to 0.5 ns; its figure is the supply current, and its count of wrong decisions is printed but not a row. CI on 642d210 then counted no wrong decision in any of its 36 trim runs (53 decisions counted in each, 222 in the two with a steady input), and the worst residual of the +-20 mV rows fell from -0.125 mV (tt) to -0.101 mV (slow).
