@@ -17,15 +17,18 @@ rcal vcals vcal 1k
 rmark mark 0 1meg
 
 * trim toward vos
-* Coarse steps go up while out says vcal is above the trip point (down for a negative
-* vos, none for zero), so the hold settles within a coarse step of a trip point at vos.
-bupc up_c 0 v = v(up_c_pulse)*({vos} > 0 ? v(out)/{vdd} : 0)
-bsharec share_c 0 v = v(share_c_pulse)*({vos} > 0 ? v(out)/{vdd} : ({vos} < 0 ? 1 - v(out)/{vdd} : 0))
+* Coarse steps go up while the registered decision says that vcal is above the trip point
+* (down for a negative vos, none for zero), so the hold settles within a coarse step of a
+* trip point at vos. dec holds from one rising edge to the next, so a step's up and share
+* levels see the same decision.
+bupc up_c 0 v = v(up_c_pulse)*({vos} > 0 ? v(dec)/{vdd} : 0)
+bsharec share_c 0 v = v(share_c_pulse)*({vos} > 0 ? v(dec)/{vdd} : ({vos} < 0 ? 1 - v(dec)/{vdd} : 0))
 
 * preset charging branch off
 vcharge charge 0 0
 
-xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out roltrim_analog
+xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out dec
++ roltrim_analog
 
 * hold capacitance probe, open in the transient
 iprobeh 0 xdut.hold dc 0 ac 0

@@ -2,16 +2,29 @@
 """Control pattern of the drift bench, written to benches/drift_pattern.inc."""
 
 import control_pattern
-from control_pattern import COARSE_RESET, COARSE_SHARE, FINE_RESET, GAP, HIGH, LOW, MARKER_EDGE, PARKED, Pattern
+from control_pattern import HIGH, LOW, MARKER_EDGE, Pattern
 
 CLOCK_EDGE = 60e-12
 CLOCK_PERIOD = 4e-9
-SHARE_MARGIN = 0.1e-9
-PRESET_HOLD = 20e-9
+FIRST_RISE = 2e-9
+
+# The controller's levels reach the pins this long after their falling edge, as in the trim
+# bench's co-simulation. The drivers' registers take them at the next falling edge, so no
+# switch edge below depends on it.
+CONTROL_DELAY = 2.3e-9
+
+# counts in clocks, from the pipeline: a step launched at falling edge L shares until rising
+# edge L+4 and the next one launches at L+5
+PRESET_CLOCKS = 25
+STEP_CLOCKS = 5
 STEP_SLOTS = 64
-TRIM_SETTLE = 100e-9
+TRIM_SETTLE_CLOCKS = 25
 CLOCKS_ON_INP = 20
-CLOCKS_AFTER_SLOT = 3
+
+# The clock stops low after the fourth falling edge after run falls, the datasheet's stop
+# rule. run falls just after the background step launches, the latest that the rule covers.
+STOP_EDGES = 4
+
 SETTLE = 8e-9
 STOP_SETTLE = 200e-9
 WINDOW = 2e-9
@@ -19,22 +32,41 @@ HOLD_TIME = 50e-6
 GAIN_STEP = "1m"
 
 # up_c and share_c reach the pins through the deck, which lets a step through only while
-# the comparator says that the trim is short of vos
+# the registered decision says that the trim is short of vos
 LOGIC = ("clk", "sel_cal", "preset", "up_f", "park_f", "share_f", "up_c_pulse", "park_c", "share_c_pulse")
 
 
-def coarse_slot(pattern):
-    """A decision on the step before, then one coarse step for the deck to pass or block."""
-    pattern.pulse("clk", CLOCK_PERIOD / 2, edge=CLOCK_EDGE)
-    pattern.wait(GAP)
-    pattern.set("park_c", LOW)
-    pattern.wait(GAP)
-    pattern.pulse("up_c_pulse", COARSE_RESET)
-    pattern.wait(GAP)
-    pattern.pulse("share_c_pulse", COARSE_SHARE)
-    pattern.wait(GAP)
-    pattern.set("park_c", HIGH)
-    pattern.wait(PARKED)
+def rise(edge):
+    return FIRST_RISE + edge * CLOCK_PERIOD
+
+
+def fall(edge):
+    return rise(edge) + CLOCK_PERIOD / 2
+
+
+def control(pattern, edge, name, level):
+    """A controller level changed after falling edge `edge`, as the controller's flop does."""
+    pattern.at(fall(edge) + CONTROL_DELAY)
+    pattern.set(name, level)
+
+
+def step(pattern, launch, size, up=True):
+    """The controller's levels for one step launched at falling edge `launch`."""
+    up_name, share_name = ("up_f", "share_f") if size == "f" else ("up_c_pulse", "share_c_pulse")
+    control(pattern, launch, "park_" + size, LOW)
+    if up:
+        control(pattern, launch, up_name, HIGH)
+        control(pattern, launch + 1, up_name, LOW)
+    control(pattern, launch + 2, share_name, HIGH)
+    control(pattern, launch + 3, share_name, LOW)
+    control(pattern, launch + 3, "park_" + size, HIGH)
+
+
+def clock(pattern, edges):
+    """The clock for rising edges 0 .. edges-1, stopped low after the last falling edge."""
+    for edge in range(edges):
+        pattern.at(rise(edge))
+        pattern.pulse("clk", CLOCK_PERIOD / 2, edge=CLOCK_EDGE)
 
 
 def measure(pattern, prefix):
@@ -66,38 +98,27 @@ def build():
                                              "inpstep": LOW, "marker": LOW}
     pattern = DriftPattern(start)
 
-    # trim by coarse steps from the preset, S on vcal, one decision a step
-    pattern.wait(PRESET_HOLD)
-    pattern.set("preset", LOW)
-    pattern.wait(PRESET_HOLD)
-    for _ in range(STEP_SLOTS):
-        coarse_slot(pattern)
-    pattern.wait(TRIM_SETTLE)
+    # preset through the registers, then a trim by coarse steps with S on vcal
+    control(pattern, PRESET_CLOCKS, "preset", LOW)
+    first = PRESET_CLOCKS + 4
+    for slot in range(STEP_SLOTS):
+        step(pattern, first + slot * STEP_CLOCKS, "c")
 
-    # S back on inp, then a background slot with S on vcal from the falling edge
-    # 1.5 clocks ahead of its evaluation to the one after
-    first_rise = pattern.time
-    pattern.at(first_rise + CLOCK_PERIOD / 2)
-    pattern.set("sel_cal", LOW)
-    calibration = first_rise + CLOCKS_ON_INP * CLOCK_PERIOD
-    pattern.at(calibration - 1.5 * CLOCK_PERIOD)
-    pattern.set("sel_cal", HIGH)
-    pattern.at(calibration + 0.5 * CLOCK_PERIOD)
-    pattern.set("sel_cal", LOW)
+    # S back on inp, then a background slot: S on vcal from the falling edge 1.5 clocks
+    # ahead of the calibration evaluation to the one after, and the fine step that follows
+    # the calibration decision
+    back = first + STEP_SLOTS * STEP_CLOCKS + TRIM_SETTLE_CLOCKS
+    control(pattern, back, "sel_cal", LOW)
+    calibration = back + CLOCKS_ON_INP
+    control(pattern, calibration - 3, "sel_cal", HIGH)
+    control(pattern, calibration - 1, "sel_cal", LOW)
+    launch = calibration + 1
+    step(pattern, launch, "f")
+    pattern.calibration = calibration
+    pattern.launch = launch
 
-    # the step that follows the decision: reset while the latch decides, share while it resets
-    pattern.set("park_f", LOW)
-    pattern.wait(GAP)
-    pattern.pulse("up_f", FINE_RESET)
-    pattern.at(calibration + 1.5 * CLOCK_PERIOD + SHARE_MARGIN)
-    pattern.pulse("share_f", CLOCK_PERIOD / 2 - 2 * SHARE_MARGIN)
-    pattern.wait(GAP)
-    pattern.set("park_f", HIGH)
-
-    # clock at full rate, stopped low three clocks after the calibration evaluation
-    for cycle in range(CLOCKS_ON_INP + CLOCKS_AFTER_SLOT + 1):
-        pattern.at(first_rise + cycle * CLOCK_PERIOD)
-        pattern.pulse("clk", CLOCK_PERIOD / 2, edge=CLOCK_EDGE)
+    # run falls after the launch, and the clock stops low after STOP_EDGES falling edges
+    clock(pattern, launch + STOP_EDGES + 1)
     clock_stop = pattern.time
 
     # The bias lines recover from the last clock edges with a time constant near 20 ns,
