@@ -180,15 +180,22 @@ unset nostepsizelimit
 delete all
 
 * untrimmed trip point and start-up search
-stop when v(ready_seen) > 0.5
+* The run pauses once ready is past three quarters of vdd, so that its crossing of vdd/2 lies
+* inside the data that the measure reads.
+stop when v(ready_seen) > 0.75
 resume
 delete all
 let half = v(vdd)[length(v(vdd))-1]/2
-if v(ready_seen)[length(v(ready_seen))-1] < 0.5
+if v(ready_seen)[length(v(ready_seen))-1] < 0.75
   echo "Error: ready did not rise within the longest start-up search"
   quit 1
 end
+let ready_after_run = -1
 meas tran ready_after_run when v(ready)=$&half rise=1 td=$&t_run
+if ready_after_run < t_run
+  echo "Error: the rise of ready was not measured"
+  quit 1
+end
 
 * background window, hold, second tracker, one slot, third tracker
 * The window opens on the first edge at least 16 clocks after ready that comes 9 clocks after
@@ -243,8 +250,6 @@ meas tran trk3_max max v(trk3) from=$&settle_from to=$&t_r3
 meas tran trk3_min min v(trk3) from=$&settle_from to=$&t_r3
 let untrimmed_resolution_uv = 1e6*(trk1_max - trk1_min)
 let residual_resolution_uv = 1e6*max(trk2_max - trk2_min, trk3_max - trk3_min)
-print untrimmed_mv residual_mv residual_a_mv residual_b_mv level_step_mv
-print untrimmed_resolution_uv residual_resolution_uv
 if abs(untrimmed_v) > 0.9*reach or abs(residual_a_v) > 0.9*reach
   echo "Error: a trip point lies beyond the tracker's reach"
   quit 1
@@ -261,6 +266,8 @@ if untrimmed_resolution_uv > 10 or residual_resolution_uv > 10
   echo "Error: a tracker had not settled to 10 uV"
   quit 1
 end
+print untrimmed_mv residual_mv residual_a_mv residual_b_mv level_step_mv
+print untrimmed_resolution_uv residual_resolution_uv
 
 let vin = v(inps)-v(inns)-v(vosn)
 wrdata trim.dat v(clk) v(out) v(cal) vin v(watch)
