@@ -19,8 +19,8 @@ puts "max_capacitance_violations = [sta::max_capacitance_violation_count]"
 puts "max_fanout_violations = [sta::max_fanout_violation_count]"
 
 # background power
-# In the background only the slot counter and gb run: gb passes 6 clocks in 16, so it is high for
-# 3 periods in 16, and gs is stopped. rst_n and run hold, and dec follows random decisions.
+# In the background only the slot counter and gb run: gb passes 9 clocks in 16, so it is high for
+# 4.5 periods in 16, and gs is stopped. rst_n and run hold, and dec follows random decisions.
 proc gate_output {name} {
   set pins [get_pins -quiet $name/GCLK]
   if {[llength $pins] != 1} { error "no single clock gate output $name/GCLK" }
@@ -29,7 +29,7 @@ proc gate_output {name} {
 if {[info exists ::env(ROLTRIM_POWER)] && $::env(ROLTRIM_POWER)} {
   set_power_activity -input_ports {rst_n run} -activity 0
   set_power_activity -input_ports dec -activity 0.5
-  set_power_activity -pins [gate_output icg_b.g] -activity 0.75 -duty 0.19
+  set_power_activity -pins [gate_output icg_b.g] -activity 1.125 -duty 0.28
   set_power_activity -pins [gate_output icg_s.g] -activity 0 -duty 0
   report_power -digits 6
 }

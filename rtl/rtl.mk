@@ -62,9 +62,9 @@ $(CTRL_CELLS): $(CTRL_JSON) scripts/cells_netlist.py
 	    "create_clock -name clk -period 4 [get_ports clk]" \
 	    "set_input_transition 0.05 [all_inputs]" "set_load 0.005 [all_outputs]" \
 	    "set_power_activity -input -activity 0.1" \
-	    "set_power_activity -pins [get_pins icg_b.g/GCLK] -activity 0.75 -duty 0.19" \
+	    "set_power_activity -pins [get_pins icg_b.g/GCLK] -activity 1.125 -duty 0.28" \
 	    "set_power_activity -pins [get_pins icg_s.g/GCLK] -activity 0 -duty 0" \
 	    "report_power" > $(CTRL_OUT)/power.tcl; \
 	  sta -no_init -exit $(CTRL_OUT)/power.tcl > $(CTRL_OUT)/power.rpt 2>&1; \
-	  echo "OpenSTA, 250 MHz, background (gb 6 clocks in 16, gs stopped), Liberty, no wires:"; \
+	  echo "OpenSTA, 250 MHz, background (gb 9 clocks in 16, gs stopped), Liberty, no wires:"; \
 	  grep -B9 '^Total' $(CTRL_OUT)/power.rpt | grep '^Group\|^Total' | head -2; fi

@@ -1,5 +1,5 @@
-// Reset test of roltrim_ctrl. The logic bench runs it on the RTL and on the synthesised
-// netlist with the kit's sky130_fd_sc_hd cell models.
+// Reset test of roltrim_ctrl with the drivers' registers. The logic bench runs it on the RTL and
+// on the synthesised netlist with the kit's sky130_fd_sc_hd cell models.
 
 module roltrim_reset_tb;
   timeunit 1ps; timeprecision 1ps;
@@ -10,16 +10,22 @@ module roltrim_reset_tb;
   localparam int OUTPUTS = 11;
 
   // Every input starts unknown. The clock starts after a quarter clock, rst_n goes low with
-  // it, run becomes known halfway through the reset, and dec stays unknown until rst_n rises.
+  // it, run becomes known halfway through the reset, and the SR latch's out, and so dec, stays
+  // unknown until rst_n rises.
   logic clk = 1'bx, rst_n = 1'bx, run = 1'bx;
   logic hold_wrong = 1'b1, wrong_value = 1'bx;
-  logic dec, sel_cal, cal, ready, preset, charge, up_f, park_f, share_f, up_c, park_c, share_c;
+  logic out, dec, sel_cal, cal, ready, preset, charge, up_f, park_f, share_f, up_c, park_c, share_c;
+  logic rsel, rpre, rchg, rupf, rparkf, rshf, rupc, rparkc, rshc;
   real inp = 0.9, inn = 0.9, vcal = 0.9, offset = 20e-3, hold;
 
   roltrim_ctrl dut (.*);
-  roltrim_memory_model memory (.preset, .up_f, .park_f, .share_f, .up_c, .park_c, .share_c, .hold);
-  roltrim_comparator_model comparator (.clk, .sel_cal, .hold_wrong, .wrong_value, .inp, .inn, .vcal,
-                                       .offset, .hold, .dec);
+  roltrim_retime_model drivers (.clk, .sel_cal, .preset, .charge, .up_f, .park_f, .share_f, .up_c, .park_c,
+                                .share_c, .out, .rsel, .rpre, .rchg, .rupf, .rparkf, .rshf, .rupc, .rparkc,
+                                .rshc, .dec);
+  roltrim_memory_model memory (.preset(rpre), .up_f(rupf), .park_f(rparkf), .share_f(rshf), .up_c(rupc),
+                               .park_c(rparkc), .share_c(rshc), .hold);
+  roltrim_comparator_model comparator (.clk, .sel_cal(rsel), .hold_wrong, .wrong_value, .inp, .inn, .vcal,
+                                       .offset, .hold, .out);
 
   string NAME [OUTPUTS] = '{"sel_cal", "cal", "ready", "preset", "charge", "up_f", "park_f", "share_f",
                              "up_c", "park_c", "share_c"};
