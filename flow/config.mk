@@ -33,7 +33,7 @@ export POST_CTS_TCL = $(ROLTRIM_FLOW)/post_cts.tcl
 
 # clock tree
 # Only gs, with about 35 flops, gets a tree, of small buffers. The free-running clock reaches the
-# slot counter and the two clock gates, and gb its nine flops, without buffers. The default tree
+# slot counter and the two clock gates, and gb its eleven flops, without buffers. The default tree
 # put ten 16x buffers on the free-running clock, which drew most of the controller's background
 # power and added about a nanosecond of latency at slow.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -clk_nets gs \

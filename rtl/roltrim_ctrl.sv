@@ -31,7 +31,7 @@ module roltrim_ctrl (
   logic [3:0] slot;                         // Gray code: one bit toggles per clock
   logic [7:0] cnt;
   logic [WAIT_BITS-1:0] wait_count;
-  logic fine, lastdir, sg, dq, gs, gb;
+  logic fine, lastdir, sg, dq, first, coarse, gs, gb;
   logic r1, r2, r3, r4;
   logic sel_m, pre_m, park_fm, park_cm, a, b, h2, pre_a;
 
@@ -76,7 +76,6 @@ module roltrim_ctrl (
   // registered decision dq.
   wire ok_s = !ready && !pre_a && h2 && a && b && park_f && park_c && park_fm && park_cm;
   wire go_b = ready && at(slot, 1) && a && b && park_fm && park_cm;
-  wire coarse = !fine && cnt != MAX_C;      // coarse step unless it reverses
   wire rev_q = dq != lastdir;
   wire to_fine = !fine && ((cnt != 0 && rev_q) || cnt == MAX_C);
 
@@ -100,6 +99,14 @@ module roltrim_ctrl (
       end
     end
 
+  // Decodes of the step count for the launch: no step yet, and a coarse step unless the
+  // search has reversed. They are taken an edge after the count moves, which is four edges
+  // before the next launch at the earliest, because they cross from gs, whose clock tree is
+  // the later, to the fine sequencer on gb.
+  always_ff @(negedge gs or negedge rst_n)
+    if (!rst_n) {first, coarse} <= 2'b11;
+    else {first, coarse} <= {cnt == 0, !fine && cnt != MAX_C};
+
   // S control. While rst_n is low sel_cal follows run (asynchronous load).
   roltrim_aff sc (.clk(gb), .rst_n, .ld(run), .q(sel_cal),
                   .d(run && (!ready || at(slot, -3) || at(slot, -2))));
@@ -114,12 +121,12 @@ module roltrim_ctrl (
   // Launch conditions for dec = 1 and dec = 0: in start-up the coarse
   // capacitor steps while dec == lastdir (or on the first step), else the fine.
   roltrim_step st_c (.gclk(gs), .rst_n, .run, .dec,
-                     .g1(ok_s && coarse && (cnt == 0 || lastdir)),
-                     .g0(ok_s && coarse && (cnt == 0 || !lastdir)),
+                     .g1(ok_s && coarse && (first || lastdir)),
+                     .g0(ok_s && coarse && (first || !lastdir)),
                      .up(up_c), .park(park_c), .share(share_c));
   roltrim_step st_f (.gclk(gb), .rst_n, .run, .dec,
-                     .g1(go_b || (ok_s && !(coarse && (cnt == 0 || lastdir)))),
-                     .g0(go_b || (ok_s && !(coarse && (cnt == 0 || !lastdir)))),
+                     .g1(go_b || (ok_s && !(coarse && (first || lastdir)))),
+                     .g0(go_b || (ok_s && !(coarse && (first || !lastdir)))),
                      .up(up_f), .park(park_f), .share(share_f));
 endmodule
 
