@@ -28,6 +28,9 @@ module roltrim_ctrl_tb;
   localparam realtime GAP = 1000.0;
   localparam realtime SHORTEST_SHARE = 1500.0;
 
+  // Decision time at 0.1 mV of overdrive at slow
+  localparam real SLOW_DECISION_PS = 1370.0;
+
   // A search from the preset ends by this many falling edges after rst_n rises: the first step
   // three edges after the preset, because the preset switch opens an edge after the preset and
   // the decision must come from an evaluation begun after that, then 128 coarse and 48 fine
@@ -157,8 +160,8 @@ module roltrim_ctrl_tb;
     seen_share_ended[k] = share_ended;
   end
 
-  // Outputs while rst_n is low, at the controller's pins and, from the first falling edge in
-  // reset, at the switches
+  // Outputs while rst_n is low, at the controller's pins and, once the drivers' registers have
+  // taken them, at the switches
   function automatic void reset_state(string when);
     if (preset !== 1'b1 || charge !== 1'b1 || ready !== 1'b0 || cal !== 1'b0)
       fail($sformatf("%0s: preset %b, charge %b, ready %b, cal %b", when, preset, charge, ready, cal));
@@ -251,6 +254,7 @@ module roltrim_ctrl_tb;
   // follow.
   bit stepping [2], went_up [2];
   logic step_decision [2];
+  real step_margin [2];
   int step_shares [2];
   int launch_edge [2] = '{-1, -1};
   bit launch_background [2];
@@ -274,6 +278,7 @@ module roltrim_ctrl_tb;
     k = ring(falls - 1);
     e = seen_expected[k];
     step_decision[cap] = seen_dec[k];
+    step_margin[cap] = 0.0;
     launch_edge[cap] = edges - 1;
     launch_background[cap] = seen_ready[k];
 
@@ -283,8 +288,10 @@ module roltrim_ctrl_tb;
       fail($sformatf("%0s step follows a stale decision", name));
     else if (seen_index[k] != e && !comparator.lost[ring(e)])
       fail($sformatf("%0s step follows a decision older than the evaluation before the last", name));
-    else if (seen_index[k] != e)
+    else if (seen_index[k] != e) begin
       lost_decisions_followed++;
+      step_margin[cap] = magnitude(comparator.overdrive[ring(e)]);
+    end
     else if (comparator.decision_ps[ring(e)] > slowest_followed_ps)
       slowest_followed_ps = comparator.decision_ps[ring(e)];
     if (!(eval_on_vcal[ring(e)] && eval_on_vcal[ring(e - 1)]))
@@ -341,10 +348,12 @@ module roltrim_ctrl_tb;
                      step_decision[cap]));
   endfunction
 
-  function automatic void residual(string when);
+  // A step that followed a lost decision may go the wrong way from within that decision's
+  // overdrive of the trip point, which margin allows for
+  function automatic void residual(string when, real margin);
     real error, limit;
     error = offset - trim(hold);
-    limit = fine_step(hold);
+    limit = fine_step(hold) + margin;
     if (magnitude(error) > magnitude(worst_residual)) worst_residual = error;
     if (magnitude(error) > limit)
       fail($sformatf("residual %0.4f mV %0s, beyond the fine step of %0.4f mV", error * 1e3, when, limit * 1e3));
@@ -353,7 +362,7 @@ module roltrim_ctrl_tb;
   function automatic void parked(int cap);
     if (rst_n === 1'b1 && stepping[cap]) begin
       if (step_shares[cap] != 1) fail($sformatf("%0s step ended after %0d shares", NAME[cap], step_shares[cap]));
-      if (launch_background[cap] && check_residual) residual("after a background step");
+      if (launch_background[cap] && check_residual) residual("after a background step", step_margin[cap]);
     end
     stepping[cap] = 0;
   endfunction
@@ -509,7 +518,7 @@ module roltrim_ctrl_tb;
       fail($sformatf("ready after %0d fine steps without a reversal", fine_steps));
     repeat (PARK_EDGES) @(negedge clk);
     #(SETTLE);
-    if (check_residual) residual("after start-up");
+    if (check_residual) residual("after start-up", step_margin[0]);
   endtask
 
   task automatic background(int slots);
@@ -837,9 +846,13 @@ module roltrim_ctrl_tb;
     steady_case("steady +50 mV on inp through the background", 20e-3, 50e-3);
     steady_case("steady -50 mV on inp through the background", -20e-3, -50e-3);
 
+    // The decision register must have carried a decision as slow as the curve gives at 0.1 mV
+    // of overdrive, which the controller could not take at the falling edge.
     case_name = "end";
     if (comparator.evaluations < 15000)
       fail($sformatf("only %0d evaluations", comparator.evaluations));
+    if (slowest_followed_ps < SLOW_DECISION_PS)
+      fail($sformatf("no step followed a decision slower than %0.0f ps", SLOW_DECISION_PS));
     $display("slowest decision that a step followed %0.0f ps, %0d decisions lost by the latch, %0d of them followed",
              slowest_followed_ps, comparator.missed, lost_decisions_followed);
     $display("%0d cases, %0d evaluations", cases, comparator.evaluations);

@@ -135,12 +135,12 @@ module roltrim_comparator_model (
   real base = 0.0, target = 0.0;
   realtime base_time = 0.0, last_fall = -1.0e12;
 
-  // Evaluations are numbered from 1 at the first rising edge. The ring keeps the decision time
-  // of the recent ones and whether each was lost.
+  // Evaluations are numbered from 1 at the first rising edge. The ring keeps the overdrive and
+  // decision time of the recent ones and whether each was lost.
   localparam int RING = 256;
   int evaluations = 0, missed = 0;
   bit lost [RING];
-  real decision_ps [RING];
+  real overdrive [RING], decision_ps [RING];
   real slowest_ps = 0.0;
 
   // Evaluation on show at out
@@ -186,6 +186,7 @@ module roltrim_comparator_model (
     level = settling(start) - inn + offset - trim(hold);
     decision = sel_cal === 1'bx || sel_cal === 1'bz ? 1'bx : level > 0.0;
     delay = decision_time(level);
+    overdrive[index % RING] = level;
     decision_ps[index % RING] = delay;
     lost[index % RING] = 0;
     if (delay > CLOCK_PS / 2) delay = CLOCK_PS / 2;
