@@ -18,12 +18,14 @@
 *
 * Output delays
 * ctrl_delay is the delay from a clock edge to the pins that feed the drivers (sel_cal, preset,
-* charge and the step controls). Its default is the latest of them in the routed controller at
-* slow (share_c, 2.32 ns), because the results recorded before it were run at the other end,
-* 0.3 ns.
+* charge and the step controls). The drivers register them again at the next falling edge, so
+* no switch edge depends on it as long as the registers' setup is met. Its default is the
+* latest of them in the routed controller at slow (share_c, 2.32 ns).
 * cal and ready feed only the user's logic and leave after status_delay. The errors count reads
 * cal half a nanosecond after the falling edge, so status_delay must stay below that, and
 * their real timing is left to the flow's requirement for the user's logic.
+* dec comes from the drivers' decision register, which holds the last decision from one rising
+* edge to the next.
 .param ctrl_delay=2.3n status_delay=300p
 .subckt roltrim_ctrl_model clk rst_n run dec sel_cal cal ready preset charge up_f park_f share_f up_c park_c share_c
 + vdd vss

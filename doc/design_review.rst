@@ -243,3 +243,117 @@ in the same way.
      - ``errors_source_inp`` and ``errors_source_inn`` at every corner. The trim bench's
        background pattern gives that decision the same sign after every slot, so the rows do
        not cover both signs.
+
+Third round
+-----------
+
+The third round read the landed design as a whole (netlists, layout, benches, controller, flow,
+model and the records of a CI run) and ran small loop models beside it. T1 to T6 were found in
+the built design, and T7 to T11 in a reading of the plan's fixes before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The routed controller brings its controls out up to 2.3 ns after their edges at slow,
+       which put a fine share inside the next evaluation, so the trim followed a steady input.
+       With 50 mV steady on inp the trim bench left -1.10 mV at slow for the negative sign and
+       +-0.64 mV at sf, where the own row (positive sign, slow and fast) read +0.46 mV.
+     - high
+     - Every switch control is registered again in the drivers (roltrim_retime) at the falling
+       edge after it leaves the controller, and each share is gated by clock low, so no switch
+       edge depends on the controller's delay and every share ends before clkl rises.
+     - ``residual_offset_steady_input`` at slow, sf and fast with both signs; ``steady_shift``
+       (the short bench with the loop held); ``share_gap`` and ``edge_shift`` on the drive
+       bench; the flow's slack against the registers' setup and hold.
+   * - T2
+     - The background steps on every calibration decision, while one decision carries 142 to
+       219 uV of noise against a 0.10 to 0.14 mV fine step. The model's trim wanders 0.14 mV rms
+       with a 0.53 mV peak over 1 ms at fast, and no transistor row sees it.
+     - high
+     - A decision filter and a settle phase in the controller, and the trim bench run with
+       seeded decision noise. Not built yet.
+     - Not covered yet.
+   * - T3
+     - The controller sampled out at the falling edge, 2 ns after the evaluation began, with
+       its input delay taken at 1 mV. Near the trip point the decision takes up to 1.46 ns at
+       slow (0.05 mV), past the constraint.
+     - high
+     - out is registered in the drivers at the rising edge that starts the next evaluation,
+       and the controller reads that register (dec) at the falling edge after it.
+     - ``dec_capture_errors`` at fast with 100 mV of overdrive; the flow's input constraint on
+       dec; the logic bench's comparator, whose delay grows as the overdrive falls.
+   * - T4
+     - Most measurements in the decks' control blocks had no known-answer test, and an error
+       echoed by the power bench did not stop the run.
+     - medium
+     - Each judged figure computed in a deck has a test that runs its control block against a
+       stand-in with a known answer, and every error stops the run.
+     - tests/test_*_deck.py.
+   * - T5
+     - Each residual row read one level of the background's limit cycle, so a trim one fine
+       step away in the same cycle went unjudged.
+     - medium
+     - The trim bench reads the residual at both levels: after the second tracker the loop
+       runs for exactly one more slot and a third tracker reads the other level. The larger
+       in magnitude is the figure.
+     - Every ``trim.residual_mv`` row (``residual_a_mv``, ``residual_b_mv`` and
+       ``level_step_mv`` are printed beside it).
+   * - T6
+     - The fine injection capacitor is undrawn, with 1 fF of estimated route, where the core's
+       own 2.5 fF of wiring raised the fine step by about 18 uV per fF. The coarse share gate
+       was sized for 64 fF against 126 to 145 fF drawn, and the stacked hold capacitors put
+       hold on the shared electrode of one and vss on it of the other.
+     - medium
+     - The coarse share gate is resized and the range bench prints the coarse reach after 128
+       steps. The hold stack has vss on its shared electrode. The injection capacitors move
+       into the drawn core with the rest of the layout, which is not built yet.
+     - ``trim_range_up``, ``trim_range_down`` and ``fine_step``; the coarse reach printed by the
+       range bench. The drawn injection capacitors are not covered yet.
+   * - T7
+     - Counting the first decision after a slot again (14 of 16) with the retimed S: with
+       2 kOhm on inp S's charge made that decision up to about 2 mV wrong input-referred.
+     - high
+     - 13 of 16 stays. The background pattern now flips every 16 clocks, so the decisions
+       after successive slots take both signs.
+     - ``errors_source_inp``, ``errors_source_inn``, ``function`` and ``function_typical``.
+   * - T8
+     - After retiming the switches run one clock behind the controller, so a clock stopped
+       low three clocks after run falls leaves a share gate on for the whole stop.
+     - high
+     - The stop rule is counted at the switches: the clock may stop, low, only after the
+       fourth falling edge after run falls. The drift bench stops it at exactly that count,
+       through the drivers, after a step launched at the last edge before run falls.
+     - ``drift`` at fast (three vos); the logic bench's stop case; the drift pattern's tests.
+   * - T9
+     - Retiming adds a clock of latency that the controller, the benches and the model would
+       not carry: the controller would read a parked switch and S on vcal a clock early and cal
+       would flag the wrong decisions.
+     - high
+     - A step takes five clocks. The controller keeps mirrors of the drivers' registers and
+       tests the switch side, cal moves with S, and the ready chain gained a stage. The trim
+       bench's timeline comes from the same pipeline (``reg_lag``, ``step_clocks``).
+     - ``logic_bench`` and ``logic_reset``; every trim row. The model's loop does not take the
+       pipeline yet.
+   * - T10
+     - With a decision filter, a 17-slot steady trim run can take at most 4 steps, so a bias
+       of the calibration decision under a steady input would pass unseen.
+     - high
+     - The steady input is judged where it arises, in a short bench with the loop held that
+       reads the calibration trip point with inp at 0, +-50 and +-100 mV, besides one steady
+       trim run per sign and corner. The controls' delay is not swept on transistors, because
+       no switch edge moves with it.
+     - ``steady_shift`` at slow, sf and fast.
+   * - T11
+     - The routes between separately drawn leaves (clkl and sel to the core, hold and vmid
+       from the capacitors, outa and outb to the SR latch) would be in no main row.
+     - medium
+     - The SR latch moves into the core and the assembled macro gets its own configuration.
+       Not built yet.
+     - Not covered yet.
