@@ -1,18 +1,20 @@
 Roltrim calibration trip point with a steady input, loop held
 .include ../circuits/roltrim_analog.spice
 
-* steady is the level held on inp between slots, each sign in turn
-.param steady=0.05
+* levels held on inp between slots, each sign in turn
+.param level_1=0.05 level_2=0.1
 .param vcm=0.9 tclk=4n ctrl_delay=2.3n
 
 * slots
 * Rising edge k is at 2 ns + k tclk, and slot s calibrates on edge 16 s + 15. The tracker on
-* vcal steps once a slot against the calibration decision by halving steps: block a reads the
-* trip point with inp on inn, blocks p and n with inp at +steady and -steady, and block b with
-* inp on inn again, so that a slow drift of the trim can be taken out by interpolation. Each
-* block first lets two slots pass with no step, for the bias lines to follow the new level.
-.param s_a=4 s_p=18 s_n=29 s_b=40 s_end=51 n_a=12 n_l=9
-.param step_a=4m step_l=0.5m
+* vcal steps once a slot against the calibration decision by halving steps. Block 0 reads the
+* trip point with inp on inn, and blocks 1 to 4 with inp at +level_1, -level_1, +level_2 and
+* -level_2. Each block first lets two slots pass with no step, for the bias lines to follow
+* the new level.
+.param n_first=11 n_level=8 n_block={n_level+2}
+.param s_0=2 s_1={s_0+n_first} s_2={s_1+n_block} s_3={s_2+n_block} s_4={s_3+n_block}
+.param s_end={s_4+n_block}
+.param step_first=2m step_level=0.4m
 .param t_slot=64n t_first=2n
 .param t_stop={t_first+s_end*t_slot}
 
@@ -24,18 +26,22 @@ vclk clk 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
 
 * slot index, and the tracker's step for that slot
 bslot slot 0 v = floor((time - {t_first})/{t_slot})
-bstep step 0 v = (v(slot) > {s_a-0.5} && v(slot) < {s_a+n_a-0.5}) ? {step_a}*pow(0.5, v(slot) - {s_a})
-+ : (v(slot) > {s_p+1.5} && v(slot) < {s_n-0.5}) ? {step_l}*pow(0.5, v(slot) - {s_p+2})
-+ : (v(slot) > {s_n+1.5} && v(slot) < {s_b-0.5}) ? {step_l}*pow(0.5, v(slot) - {s_n+2})
-+ : (v(slot) > {s_b+1.5} && v(slot) < {s_end-0.5}) ? {step_l}*pow(0.5, v(slot) - {s_b+2}) : 0
+bstep step 0 v = (v(slot) > {s_0-0.5} && v(slot) < {s_1-0.5}) ? {step_first}*pow(0.5, v(slot) - {s_0})
++ : (v(slot) > {s_1+1.5} && v(slot) < {s_1+n_block-0.5}) ? {step_level}*pow(0.5, v(slot) - {s_1+2})
++ : (v(slot) > {s_2+1.5} && v(slot) < {s_2+n_block-0.5}) ? {step_level}*pow(0.5, v(slot) - {s_2+2})
++ : (v(slot) > {s_3+1.5} && v(slot) < {s_3+n_block-0.5}) ? {step_level}*pow(0.5, v(slot) - {s_3+2})
++ : (v(slot) > {s_4+1.5} && v(slot) < {s_4+n_block-0.5}) ? {step_level}*pow(0.5, v(slot) - {s_4+2})
++ : 0
 
 * inputs, 1 kOhm each
-* inp moves half a clock after the first edge of its block, 15 clocks before a calibration.
-bsign sign 0 v = (time > {t_first+s_p*t_slot+2n} && time < {t_first+s_n*t_slot+2n}) ? 1
-+ : (time > {t_first+s_n*t_slot+2n} && time < {t_first+s_b*t_slot+2n}) ? -1 : 0
+* inp moves half a clock after the first edge of each block, 15 clocks before a calibration.
+.param t_1={t_first+s_1*t_slot+2n} t_2={t_first+s_2*t_slot+2n} t_3={t_first+s_3*t_slot+2n}
+.param t_4={t_first+s_4*t_slot+2n}
+vlevel level 0 pwl(0 0 {t_1} 0 {t_1+100p} {level_1} {t_2} {level_1} {t_2+100p} {-level_1}
++ {t_3} {-level_1} {t_3+100p} {level_2} {t_4} {level_2} {t_4+100p} {-level_2})
 vinn inns 0 {vcm}
 rinn inns inn 1k
-binp inps 0 v = v(inns) + {steady}*v(sign)
+binp inps 0 v = v(inns) + v(level)
 rinp inps inp 1k
 bcal vcals 0 v = v(inns) + v(trk)
 rcal vcals vcal 1k
@@ -119,49 +125,91 @@ xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c
 .tran 25p {t_stop}
 
 * block ends for the control block
-.csparam t_a={t_first+(s_a+n_a)*t_slot}
-.csparam t_p={t_first+s_n*t_slot}
-.csparam t_n={t_first+s_b*t_slot}
-.csparam t_b={t_first+s_end*t_slot-1n}
-.csparam reach_a={2*step_a}
-.csparam reach_l={2*step_l}
-.csparam last_l={step_l*pow(0.5, s_n-s_p-3)}
+.csparam t_first={t_first}
+.csparam t_slot={t_slot}
+.csparam tclk={tclk}
+.csparam s_end={s_end}
+.csparam t_0={t_first+s_1*t_slot}
+.csparam t_1={t_first+s_2*t_slot}
+.csparam t_2={t_first+s_3*t_slot}
+.csparam t_3={t_first+s_4*t_slot}
+.csparam t_4={t_first+s_end*t_slot-1n}
+.csparam reach_first={2*step_first}
+.csparam reach_level={2*step_level}
+.csparam last_level={step_level*pow(0.5, n_level-1)}
 
 .control
 set num_threads=1
 set xtrtol=7
-run
+
+* The step is held to 25 ps only from the falling edge before S moves to vcal until the
+* calibration decision has been read, and the solver chooses its own steps for the rest of
+* each slot, where the input is far from the trip point and no decision is read.
+let slot = 0
+set nostepsizelimit
+while slot < s_end
+  let limited_from = t_first + slot*t_slot + 12*tclk
+  let limited_to = t_first + slot*t_slot + 15*tclk + 3.5n
+  stop when time > $&limited_from
+  if slot = 0
+    run
+  else
+    resume
+  end
+  delete all
+  unset nostepsizelimit
+  stop when time > $&limited_to
+  resume
+  delete all
+  set nostepsizelimit
+  let slot = slot + 1
+end
+resume
+if time[length(time)-1] < t_4
+  echo "Error: the run ended before the last block"
+  quit 1
+end
 
 * trip points at the end of each block
-let trip_a = 1
-let trip_p = 1
-let trip_n = 1
-let trip_b = 1
-meas tran trip_a find v(trk) at=$&t_a
-meas tran trip_p find v(trk) at=$&t_p
-meas tran trip_n find v(trk) at=$&t_n
-meas tran trip_b find v(trk) at=$&t_b
-if abs(trip_a) > 0.99 or abs(trip_p) > 0.99 or abs(trip_n) > 0.99 or abs(trip_b) > 0.99
+let trip_0 = 1
+let trip_1 = 1
+let trip_2 = 1
+let trip_3 = 1
+let trip_4 = 1
+meas tran trip_0 find v(trk) at=$&t_0
+meas tran trip_1 find v(trk) at=$&t_1
+meas tran trip_2 find v(trk) at=$&t_2
+meas tran trip_3 find v(trk) at=$&t_3
+meas tran trip_4 find v(trk) at=$&t_4
+if abs(trip_0) > 0.99 or abs(trip_1) > 0.99 or abs(trip_2) > 0.99 or abs(trip_3) > 0.99 or abs(trip_4) > 0.99
   echo "Error: a trip point was not measured"
   quit 1
 end
-if abs(trip_a) > reach_a - 2*last_l
+if abs(trip_0) > reach_first - 2*last_level
   echo "Error: the trip point with inp on inn lies beyond the tracker's reach"
   quit 1
 end
-if abs(trip_p - trip_a) > reach_l - 2*last_l or abs(trip_n - trip_p) > reach_l - 2*last_l or abs(trip_b - trip_n) > reach_l - 2*last_l
+let moves = vector(4)
+let moves[0] = abs(trip_1 - trip_0)
+let moves[1] = abs(trip_2 - trip_1)
+let moves[2] = abs(trip_3 - trip_2)
+let moves[3] = abs(trip_4 - trip_3)
+if maximum(moves) > reach_level - 2*last_level
   echo "Error: a trip point moved beyond the tracker's reach from the block before"
   quit 1
 end
 
-* shifts against the trip point with inp on inn, drift taken out by interpolation
-let slope = (trip_b - trip_a)/(t_b - t_a)
-let shift_pos_mv = 1e3*(trip_p - trip_a - slope*(t_p - t_a))
-let shift_neg_mv = 1e3*(trip_n - trip_a - slope*(t_n - t_a))
-let shift_mv = shift_pos_mv + (abs(shift_neg_mv) gt abs(shift_pos_mv))*(shift_neg_mv - shift_pos_mv)
-let trip_mv = 1e3*trip_a
-let drift_mv = 1e3*(trip_b - trip_a)
-print shift_mv shift_pos_mv shift_neg_mv trip_mv drift_mv
+* shifts against the trip point with inp on inn, and the largest in magnitude
+let shift_pos_1_mv = 1e3*(trip_1 - trip_0)
+let shift_neg_1_mv = 1e3*(trip_2 - trip_0)
+let shift_pos_2_mv = 1e3*(trip_3 - trip_0)
+let shift_neg_2_mv = 1e3*(trip_4 - trip_0)
+let shift_mv = shift_pos_1_mv
+let shift_mv = shift_mv + (abs(shift_neg_1_mv) gt abs(shift_mv))*(shift_neg_1_mv - shift_mv)
+let shift_mv = shift_mv + (abs(shift_pos_2_mv) gt abs(shift_mv))*(shift_pos_2_mv - shift_mv)
+let shift_mv = shift_mv + (abs(shift_neg_2_mv) gt abs(shift_mv))*(shift_neg_2_mv - shift_mv)
+let trip_mv = 1e3*trip_0
+print shift_mv shift_pos_1_mv shift_neg_1_mv shift_pos_2_mv shift_neg_2_mv trip_mv
 quit
 .endc
 .end
