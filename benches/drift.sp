@@ -42,7 +42,12 @@ iprobeh 0 xdut.hold dc 0 ac 0
 op
 alter iprobeh ac=1
 ac lin 1 1g 1g
+let capacitance = 0
 let capacitance = imag(1/v(xdut.hold))/(2*pi*frequency)
+if real(capacitance) < 0.1e-12
+  echo "Error: the hold capacitance was not read"
+  quit 1
+end
 set chold = $&capacitance
 alter iprobeh ac=0
 
@@ -50,6 +55,7 @@ save v(mark) v(xdut.xcore.op) v(xdut.xcore.on) v(inp) v(inn) v(xdut.hold) v(xdut
 run
 
 * windows from the marker
+let after_gain_stop = -1
 meas tran before_start when v(mark)=0.5 rise=1
 meas tran before_stop when v(mark)=0.5 fall=1
 meas tran before_gain_start when v(mark)=0.5 rise=2
@@ -58,6 +64,10 @@ meas tran after_start when v(mark)=0.5 rise=3
 meas tran after_stop when v(mark)=0.5 fall=3
 meas tran after_gain_start when v(mark)=0.5 rise=4
 meas tran after_gain_stop when v(mark)=0.5 fall=4
+if after_gain_stop < 0
+  echo "Error: the marker did not give four windows"
+  quit 1
+end
 
 let dop = v(xdut.xcore.op) - v(xdut.xcore.on)
 let din = v(inp) - v(inn)
@@ -79,8 +89,16 @@ meas tran din_after_gain avg din from=$&after_gain_start to=$&after_gain_stop
 meas tran hold_after avg hold_shift from=$&after_start to=$&after_stop
 
 * trip point, input-referred, before and after the hold
+if abs(din_before_gain - din_before) < 0.5e-3 or abs(din_after_gain - din_after) < 0.5e-3
+  echo "Error: the gain step did not reach the input"
+  quit 1
+end
 let gain_before = (dop_before_gain - dop_before)/(din_before_gain - din_before)
 let gain_after = (dop_after_gain - dop_after)/(din_after_gain - din_after)
+if gain_before < 2 or gain_after < 2
+  echo "Error: op - on did not follow the gain step"
+  quit 1
+end
 let trip_before_mv = (din_before - dop_before/gain_before)*1e3
 let trip_after_mv = (din_after - dop_after/gain_after)*1e3
 let drift_mv = trip_after_mv - trip_before_mv

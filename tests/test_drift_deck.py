@@ -60,25 +60,28 @@ def test_drift_gain_and_leak(ngspice, trip_before, trip_after, gain_before, gain
                          ids=["no_windows", "no_fourth_window"])
 def test_missing_marker_windows_fail(ngspice, change):
     code, values, log = ngspice(deck(1.5e-3, 1.2e-3, pattern=with_source(PATTERN, "mark", change)))
-    assert code != 0 or "drift_mv" not in values
+    assert code != 0
+    assert "drift_mv" not in values
     assert "Error" in log
 
 
 def test_missing_gain_step_fails(ngspice):
     pattern = with_source(PATTERN, "inpstep", lambda level: "0")
     code, values, log = ngspice(deck(1.5e-3, 1.2e-3, pattern=pattern))
-    assert code != 0 or "drift_mv" not in values
+    assert code != 0
+    assert "drift_mv" not in values
     assert "Error" in log
 
 
 @pytest.mark.parametrize("gain_before, gain_after", [(0, 6), (8, 0)])
 def test_gain_step_not_moving_outputs_fails(ngspice, gain_before, gain_after):
     code, values, log = ngspice(deck(1.5e-3, 1.2e-3, gain_before, gain_after))
-    assert code != 0 or "drift_mv" not in values
+    assert code != 0
+    assert "drift_mv" not in values
     assert "Error" in log
 
 
-@pytest.mark.xfail(strict=True, reason="the deck takes a hold capacitance of zero as no leakage")
 def test_hold_without_capacitance_fails(ngspice):
     code, values, log = ngspice(deck(1.5e-3, 1.2e-3, leak=0, hold_cap=0))
-    assert code != 0 or "hold_leak_pa" not in values
+    assert code != 0
+    assert "hold_leak_pa" not in values
