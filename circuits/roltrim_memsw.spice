@@ -18,10 +18,12 @@ xruc injc upbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xrdc injc parkc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * coarse share gate
-* standard-vt nmos: an lvt one of this width leaks over 100 pA into the hold at fast;
-* wide enough to settle 64 fF within the 2 ns share
-xscn injc shc hold vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xscp injc shcb hold vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The nmos is standard-vt, because an lvt one leaks several times more into the hold at fast.
+* 18 um settles the coarse node (about 170 fF at slow with the switches on it) to 0.7% in a
+* 2 ns share at slow, where the gate is weakest with the hold near 0.9 V. The pair then leaks
+* 160 pA from a 1 V hold at fast, against 71 pA at 8 um.
+xscn injc shc hold vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xscp injc shcb hold vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * preset to vmid
 * both gates reverse-biased when off, so leakage stays low
