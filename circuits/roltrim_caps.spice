@@ -2,8 +2,9 @@
 
 .subckt roltrim_caps vss hold injf injc vmid
 
-* hold, 12 pF on metal 3 and 4
-xch3 hold vss sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
+* hold, 12 pF stacked
+* Top plate first: the shared metal 4 is vss, and hold is on metal 3 and metal 5.
+xch3 vss hold sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
 xch4 hold vss sky130_fd_pr__cap_mim_m3_2 w=54.6 l=54.6
 
 * fine injection, about 4 fF
