@@ -49,20 +49,34 @@ cwc cal 0 5f
 .tran 50p {t_end} 0 0.5n
 
 .control
+set num_threads=1
 run
 let vsupply = v(vdd)[0]
 let half = vsupply/2
 let tclk = v(period)[0]
+let ready_at = -1
 meas tran ready_at when v(ready)=$&half rise=1
+if ready_at < 0
+  echo error: ready did not rise
+  quit 1
+end
 let window_from = ready_at + 16*tclk
 let window_to = window_from + 16*tclk
 if window_to > tran1.time[length(tran1.time)-1]
-  echo "Error: ready came too late for a 16-clock window"
+  echo error: ready came too late for a 16-clock window
+  quit 1
 end
 meas tran analog_ua avg i(vdd) from=$&window_from to=$&window_to
 meas tran ctrl_ua avg i(vddc) from=$&window_from to=$&window_to
 let analog_mw = -analog_ua*vsupply*1e3
 let ctrl_mw = -ctrl_ua*vsupply*1e3
+
+* Each supply must deliver power. A sum with one term lost or of the wrong sign
+* could still lie between the row's bounds.
+if analog_mw <= 0 or ctrl_mw <= 0
+  echo error: a supply delivers no power
+  quit 1
+end
 let power_mw = analog_mw + ctrl_mw
 let ctrl_share_pct = 100*ctrl_mw/power_mw
 let ready_ns = ready_at*1e9
