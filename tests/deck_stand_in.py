@@ -20,8 +20,12 @@ def logical_lines(text):
     return lines
 
 
-def synthetic_deck(bench, dut, parameters, replace=None):
-    """The bench's deck with its analog blocks swapped for a behavioural stand-in."""
+def synthetic_deck(bench, dut, parameters, replace=None, dut_replace=None):
+    """The bench's deck with its analog blocks swapped for a behavioural stand-in.
+
+    replace and dut_replace map a pattern, which must match exactly one line, to its new
+    text, in the bench and in the stand-in.
+    """
     kept = []
     blocks = 0
     for line in logical_lines((ROOT / "benches" / bench).read_text()):
@@ -38,6 +42,9 @@ def synthetic_deck(bench, dut, parameters, replace=None):
         text, count = re.subn(pattern, new, text, flags=re.M)
         assert count == 1, f"{pattern} matched {count} lines"
     stand_in = (CASES / dut).read_text()
+    for pattern, new in (dut_replace or {}).items():
+        stand_in, count = re.subn(pattern, new, stand_in, flags=re.M)
+        assert count == 1, f"{pattern} matched {count} lines of {dut}"
     params = "".join(f".param {name}={value}\n" for name, value in parameters.items())
     return text.replace(".control", params + stand_in + ".control", 1)
 
@@ -47,6 +54,11 @@ def figures(output):
         match.group(1): float(match.group(2))
         for match in re.finditer(r"^(\w+)\s*=\s*(\S+)$", output, re.M)
     }
+
+
+def ngspice_errors(log):
+    """ngspice's own error lines, any of which voids a sign-off run."""
+    return [line for line in log.splitlines() if line.startswith("Error")]
 
 
 @pytest.fixture
@@ -62,6 +74,6 @@ def ngspice(tmp_path):
             ["ngspice", "-b", str(path)],
             cwd=tmp_path, capture_output=True, text=True, timeout=120,
         )
-        return result.returncode, figures(result.stdout), result.stdout + result.stderr
+        return result.returncode, figures(result.stdout), result.stdout + "\n" + result.stderr
 
     return run
