@@ -137,6 +137,7 @@ def analyse(points, a_fine):
         point["trim"] = trim(base, point["a"])
         point["fine_up"] = trim(point["up"], point["a"]) - point["trim"]
         point["fine_down"] = trim(point["down"], point["a"]) - trim(point["up"], point["a"])
+        point["after"] = trim(point["down"], point["a"])
 
     ends, preset = {}, None
     for point in points:
@@ -152,6 +153,13 @@ def analyse(points, a_fine):
         raise MeasureError("the top or the bottom end was not marked")
     top, top_preset = ends[TOP]
     bottom, bottom_preset = ends[BOTTOM]
+
+    # coarse reach: the trim moved from each point's last fine window to the next point's
+    # base window, summed from the preset to the end, which leaves out what the fine pairs
+    # add on the way
+    def coarse_reach(preset, end):
+        first, last = (next(i for i, point in enumerate(points) if point is wanted) for wanted in (preset, end))
+        return sum(points[i + 1]["trim"] - points[i]["after"] for i in range(first, last))
 
     steps = []
     low, high = STEP_LAW_LEVELS
@@ -170,6 +178,8 @@ def analyse(points, a_fine):
         "range_up_mv": (top["trim"] - top_preset["trim"]) * 1e3,
         "range_down_mv": (bottom_preset["trim"] - bottom["trim"]) * 1e3,
         "fine_step_mv": fine * 1e3,
+        "coarse_reach_up_mv": coarse_reach(top_preset, top) * 1e3,
+        "coarse_reach_down_mv": -coarse_reach(bottom_preset, bottom) * 1e3,
         "tail_a_top_v": top["base"]["tail_a"],
         "tail_b_top_v": top["base"]["tail_b"],
         "tail_a_bottom_v": bottom["base"]["tail_a"],

@@ -79,6 +79,19 @@ def test_known_answer(tmp_path, name):
         assert figures[figure] == pytest.approx(expected, rel=1e-6, abs=1e-9), figure
 
 
+def test_coarse_reach_leaves_out_fine_steps(tmp_path):
+    case = json.loads((CASES / "range_nominal.json").read_text())
+    for point in case["points"]:
+        point["fine_up_mv"], point["fine_down_mv"] = 0.5, -0.1
+    write_run(tmp_path, case)
+    code, figures = run_post(tmp_path)
+    assert code == 0
+    assert figures["range_up_mv"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["range_down_mv"] == pytest.approx(42.01, rel=1e-6)
+    assert figures["coarse_reach_up_mv"] == pytest.approx(39.2, rel=1e-6)
+    assert figures["coarse_reach_down_mv"] == pytest.approx(42.81, rel=1e-6)
+
+
 def test_samples_on_marker_edges_are_ignored(tmp_path):
     case = json.loads((CASES / "range_nominal.json").read_text())
     write_run(tmp_path, case, edge_samples=True)
