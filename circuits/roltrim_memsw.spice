@@ -18,7 +18,7 @@ xruc injc upbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xrdc injc parkc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * coarse share gate
-* The nmos is standard-vt, because an lvt one leaks several times more into the hold at fast.
+* The nmos is standard-vt, because with an lvt one the pair would leak 1 nA from the hold at fast.
 * 18 um settles the coarse node (about 170 fF at slow with the switches on it) to 0.7% in a
 * 2 ns share at slow, where the gate is weakest with the hold near 0.9 V. The pair then leaks
 * 160 pA from a 1 V hold at fast, against 71 pA at 8 um.
