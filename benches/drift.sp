@@ -39,6 +39,7 @@ iprobeh 0 xdut.hold dc 0 ac 0
 .tran 0.1n {pattern_end} 0 50n
 
 .control
+set num_threads=1
 op
 alter iprobeh ac=1
 ac lin 1 1g 1g

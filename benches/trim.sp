@@ -167,6 +167,7 @@ bready ready_seen 0 v = time > {t_run} ? v(ready)/{vdd} : 0
 .tran 25p {t_stop} uic
 
 .control
+set num_threads=1
 * XSPICE would otherwise force trtol to 1 and triple the run time
 set xtrtol=7
 
