@@ -14,15 +14,35 @@ Roltrim is a clocked comparator for an on-die supply-droop detector, in SKY130 w
 
 ## How it works
 
-The signal path is a resistively loaded NMOS preamp with a cascoded input pair (gain 6 to 9 over the corners), a StrongARM latch that evaluates while clk is high, and a NAND SR latch that holds the decision on out. Switch S, an lvt transmission gate with a matched dummy on the inn side, connects the positive preamp input to inp in normal cycles and to vcal in calibration cycles. In use vcal is tied to inn, so a calibration decision sees the two inputs shorted and reports the comparator's own offset.
+The signal path is a resistively loaded NMOS preamp with a cascoded input pair (gain 6 to 9 over the corners), a StrongARM latch that evaluates while clk is high, and a NOR SR latch, behind two matched inverters, that holds the decision on out. Switch S, an lvt transmission gate with a matched dummy on the inn side, connects the positive preamp input to inp in normal cycles and to vcal in calibration cycles. In use vcal is tied to inn, so a calibration decision sees the two inputs shorted and reports the comparator's own offset.
 
-The trim is a differential current that a degenerated lvt transconductor steers into the preamp loads. Its gate sits on the hold node, a 12 pF MIM capacitor, and the other gate on vmid, so the input-referred trim is about K (Vh - vmid), with K near 0.11 at tt. It saturates about 45 mV below the centre and 45 to 65 mV above it, depending on the corner (figure below). The hold is moved by charge sharing. An injection capacitor is first reset to a rail (vdd for an up step, ground for a down step) and then shared onto the hold through a long-channel lvt transmission gate:
+The trim is a differential current that a degenerated lvt transconductor steers into the preamp loads. Its gate sits on the hold node, a 12 pF MIM capacitor, and the other gate on vmid, so the input-referred trim is about K (Vh - vmid), with K near 0.11 at tt. Read where the preamp outputs balance, the trim reaches at least 40 mV above the centre and 45 mV below it at every corner, and up to 63 mV above it at fast (range rows, figure below). The hold is moved by charge sharing. An injection capacitor is first reset to a rail (vdd for an up step, ground for a down step) and then shared onto the hold through a long-channel lvt transmission gate:
 
     dVh = a (Vr - Vh) + e,    a = Cinj / (Cinj + Chold)
 
-Here a is about 7.1e-4 for the fine capacitor and 1.2e-2 for the coarse one (32 times larger), and e is the charge that the switches leave on the hold. A fine step is 0.2 to 1.3 mV on the hold, which is at most 0.14 mV at the input. The steps shrink as the hold nears the rail they head for, so the loop never needs an analog reference for the step size. Between steps each injection capacitor is parked at ground by its reset NMOS, which keeps the reset PMOS leakage off the injection node and the share gates firmly off. The hold then leaks only picoamperes at tt and about 100 pA at fast and 100 C.
+Here a is about 7.1e-4 for the fine capacitor and 1.2e-2 for the coarse one, and e is the charge that the switches leave on the hold. The coarse capacitor is drawn 32 times the fine one, but the fine node's wiring and junctions make it about 17 times as extracted. A fine step is 0.2 to 1.3 mV on the hold, which is at most 0.14 mV at the input. The steps shrink as the hold nears the rail they head for, so the loop never needs an analog reference for the step size. Between steps each injection capacitor is parked at ground by its reset NMOS, which keeps the reset PMOS leakage off the injection node and the share gates firmly off. The hold then leaks only picoamperes at tt and about 100 pA at fast and 100 C.
 
-The controller (rtl/roltrim_ctrl.sv) presets the hold to vmid while rst_n is low and for a counted 448 clocks after it rises. A switched charging branch helps vmid up for the first 224 of those clocks. The search then runs with S on vcal, first with the coarse capacitor until the decision reverses and then with the fine one until it reverses again, and raises ready. Each phase is bounded (128 coarse and 48 fine steps), so a die with more offset than the trim range still reaches ready. In the background one evaluation in sixteen is a calibration decision and is followed by one fine step against its sign. S is switched to vcal at the falling edge one and a half clocks before that evaluation, and it has settled by then even though the controller brings it out up to 2.3 ns after that edge. Every flop but the slot counter runs on a gated clock.
+The controller (rtl/roltrim_ctrl.sv) presets the hold to vmid while rst_n is low and for a counted 448 clocks after it rises. A switched charging branch helps vmid up for the first 224 of those clocks. The search then runs with S on vcal, first with the coarse capacitor until the decision reverses and then with the fine one until it reverses again, and raises ready. Each phase is bounded (128 coarse and 48 fine steps), so a die with more offset than the trim range still reaches ready. In the background one evaluation in sixteen is a calibration decision and is followed by one fine step against its sign. S is switched to vcal at the falling edge one and a half clocks before that evaluation and back at the falling edge after it. Every flop but the slot counter runs on a gated clock.
+
+### Timing
+
+The controller's outputs are flops on the falling edge, and they lead the switches by one clock. The drivers register every control again (roltrim_retime) at the next falling edge of clk, before the clkl buffer, so no switch edge depends on how late the routed controller brings its outputs out. Each reset to vdd is gated by clock high and each share by clock low, so a share always ends before clkl rises. The decision is registered too, at the rising edge that starts the next evaluation, and the controller reads that register (dec) at the falling edge after it. A step launched by the controller at falling edge L runs as follows:
+
+| Edge | Controller | Switches | Evaluation | dec at the controller |
+|---|---|---|---|---|
+| F(L) | launches: park low, up high for an up step | | | decision of L-1 |
+| F(L+1) | up low | park off | | |
+| R(L+2) | | reset to vdd on until F(L+2) | | |
+| F(L+2) | share high | reset off | | |
+| F(L+3) | share low, park high | share on | | |
+| R(L+4) | | share off, before clkl rises | L+4 begins, the first to see the step | |
+| F(L+4) | | park on | | |
+| R(L+5) | | | decision of L+4 into dec | |
+| F(L+5) | next step may launch | | | decision of L+4 |
+
+A step therefore takes five clocks, and the longest start-up search (128 coarse and 48 fine steps) 880 clocks. The controller tests the switch side of the registers through mirrors of them (S on vcal, parked, preset open), and cal moves with S, so it flags exactly the decision before each calibration decision, the calibration decision and the first decision after it.
+
+The decision register can capture a decision that is not yet made only within microvolts of the trip point, because the latch decides in 1.08 ns at 1 mV and about 1.37 ns at 0.1 mV at slow, against 4 ns to the capturing edge. The register then holds the previous decision or resolves late, and the controller samples it 2 ns later. Such a decision is wrong at most by that tiny overdrive, so it makes at most one fine step the wrong way, which the next calibration decision undoes.
 
 ## Pins
 
@@ -51,7 +71,8 @@ The controller (rtl/roltrim_ctrl.sv) presets the hold to vmid while rst_n is low
 | Source impedance | 10 Ohm to 2 kOhm on each of inp and inn, independently |
 | vcal | tied to inn |
 | rst_n low | at least 16 clocks with the clock running, after power-up as after any later reset |
-| Clock stop | only low, and only three clocks after run falls |
+| run | changes within 1 ns after a rising edge of clk, because it is sampled at the falling edges |
+| Clock stop | only low, and only after the fourth falling edge after run falls |
 
 The search starts 448 clocks (1.79 us) after rst_n rises, and ready rises 0.07 to 0.63 us later in the trim runs. vmid then moves by less than 0.4 mV at every corner, from power-up as from a hold at either end of its range, and by up to 2.2 mV with mismatch at tt, which the background loop follows. A decision made while cal is high must be ignored: cal flags the decision before each calibration decision, the calibration decision itself and the first decision after it, so 13 of every 16 decisions compare inp with inn. With run low the hold keeps its trim and drifts by less than 0.1 mV in 50 us at fast and 100 C.
 
