@@ -30,6 +30,53 @@ vcharge charge 0 0
 xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out dec
 + roltrim_analog
 
+* registers at the operating point
+* A flip-flop holding with the clock stopped has more than one operating point, so each is
+* held, while the operating point is found, in the state that the pattern's first levels load
+* at the first falling edge. The hold then starts at vmid through the preset switch. The
+* flip-flops' own feedback takes over at the start of the transient, so 1.6 V stands for a high
+* level at every supply.
+.ic v(xdut.xret.xfsel.m1)=1.6
+.ic v(xdut.xret.msel)=0
+.ic v(xdut.xret.ssel)=0
+.ic v(xdut.xret.xfsel.s2)=1.6
+.ic v(xdut.xret.xfpre.m1)=1.6
+.ic v(xdut.xret.mpre)=0
+.ic v(xdut.xret.spre)=0
+.ic v(xdut.xret.xfpre.s2)=1.6
+.ic v(xdut.xret.xfchg.m1)=0
+.ic v(xdut.xret.mchg)=1.6
+.ic v(xdut.xret.schg)=1.6
+.ic v(xdut.xret.xfchg.s2)=0
+.ic v(xdut.xret.xfupf.m1)=0
+.ic v(xdut.xret.mupf)=1.6
+.ic v(xdut.xret.supf)=1.6
+.ic v(xdut.xret.xfupf.s2)=0
+.ic v(xdut.xret.xfparkf.m1)=1.6
+.ic v(xdut.xret.mparkf)=0
+.ic v(xdut.xret.sparkf)=0
+.ic v(xdut.xret.xfparkf.s2)=1.6
+.ic v(xdut.xret.xfshf.m1)=0
+.ic v(xdut.xret.mshf)=1.6
+.ic v(xdut.xret.sshf)=1.6
+.ic v(xdut.xret.xfshf.s2)=0
+.ic v(xdut.xret.xfupc.m1)=0
+.ic v(xdut.xret.mupc)=1.6
+.ic v(xdut.xret.supc)=1.6
+.ic v(xdut.xret.xfupc.s2)=0
+.ic v(xdut.xret.xfparkc.m1)=1.6
+.ic v(xdut.xret.mparkc)=0
+.ic v(xdut.xret.sparkc)=0
+.ic v(xdut.xret.xfparkc.s2)=1.6
+.ic v(xdut.xret.xfshc.m1)=0
+.ic v(xdut.xret.mshc)=1.6
+.ic v(xdut.xret.sshc)=1.6
+.ic v(xdut.xret.xfshc.s2)=0
+.ic v(xdut.xret.xfdec.m1)=0
+.ic v(xdut.xret.mdec)=1.6
+.ic v(xdut.xret.sdec)=1.6
+.ic v(xdut.xret.xfdec.s2)=0
+
 * hold capacitance probe, open in the transient
 iprobeh 0 xdut.hold dc 0 ac 0
 

@@ -145,24 +145,27 @@ set xtrtol=7
 * The step is held to 25 ps only from the falling edge before S moves to vcal until the
 * calibration decision has been read, and the solver chooses its own steps for the rest of
 * each slot, where the input is far from the trip point and no decision is read.
-let slot = 0
+* The loop's counter must not share its name with the node slot, whose vector the plot holds.
+let count = 0
+let limited_from = t_first + 12*tclk
 set nostepsizelimit
-while slot < s_end
-  let limited_from = t_first + slot*t_slot + 12*tclk
-  let limited_to = t_first + slot*t_slot + 15*tclk + 3.5n
-  stop when time > $&limited_from
-  if slot = 0
-    run
-  else
-    resume
-  end
-  delete all
+stop when time > $&limited_from
+run
+delete all
+while count < s_end
+  let limited_to = t_first + count*t_slot + 15*tclk + 3.5n
   unset nostepsizelimit
   stop when time > $&limited_to
   resume
   delete all
   set nostepsizelimit
-  let slot = slot + 1
+  let count = count + 1
+  let limited_from = t_first + count*t_slot + 12*tclk
+  if count < s_end
+    stop when time > $&limited_from
+    resume
+    delete all
+  end
 end
 resume
 if time[length(time)-1] < t_4
