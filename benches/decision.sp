@@ -28,9 +28,10 @@ rsn sn inn 1k
 vsel sel_cal 0 0
 
 * memory idle
-* preset is high only through the operating point and the first nanosecond,
-* which starts the hold at vmid.
-vpre preset 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+* The preset starts the hold at vmid. The retiming registers' state at the operating point is
+* not defined, so preset and the other controls hold their levels through the falling edges at
+* 4 and 8 ns, and the preset switch opens at the one at 12 ns.
+vpre preset 0 pwl(0 {vdd} 8.3n {vdd} 8.35n 0)
 vupf up_f 0 0
 vparkf park_f 0 {vdd}
 vshf share_f 0 0
@@ -42,7 +43,19 @@ vshc share_c 0 0
 vcharge charge 0 0
 
 xdut vdd 0 inp inn inn ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out
-+ roltrim_analog
++ dec roltrim_analog
+
+* register state at the operating point
+* A flip-flop's state at the operating point is not defined, so it is steered to the levels of
+* the controls, which start the hold at vmid. gmin and source stepping drop nodesets, so the
+* operating point is found by Newton's method from them alone.
+.options gminsteps=0 srcsteps=0
+.nodeset v(xdut.xret.msel)={vdd} v(xdut.xret.ssel)={vdd} v(xdut.xret.mpre)=0 v(xdut.xret.spre)=0
++ v(xdut.xret.mchg)={vdd} v(xdut.xret.schg)={vdd}
++ v(xdut.xret.mupf)={vdd} v(xdut.xret.supf)={vdd} v(xdut.xret.mparkf)=0 v(xdut.xret.sparkf)=0
++ v(xdut.xret.mshf)={vdd} v(xdut.xret.sshf)={vdd}
++ v(xdut.xret.mupc)={vdd} v(xdut.xret.supc)={vdd} v(xdut.xret.mparkc)=0 v(xdut.xret.sparkc)=0
++ v(xdut.xret.mshc)={vdd} v(xdut.xret.sshc)={vdd}
 
 .control
 set num_threads=1

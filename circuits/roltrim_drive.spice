@@ -9,9 +9,15 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} p
 + clkl sel selb pre preb chg chgb upbf parkf shf shfb upbc parkc shc shcb
 
 * latch clock
-* the last stage drives the latch tail and four precharge gates, about 20 fF
-xc1 vdd vss clk clkb roltrim_drive_inv wn=1 wp=2
-xc2 vdd vss clkb clkl roltrim_drive_inv wn=3 wp=6
+* Six stages, so that clkl rises well after the retiming registers' share gates, which clk
+* shuts directly, have turned both share switches off. The last stage drives the latch tail and
+* four precharge gates, about 20 fF.
+xc1 vdd vss clk clkd1 roltrim_drive_inv
+xc2 vdd vss clkd1 clkd2 roltrim_drive_inv
+xc3 vdd vss clkd2 clkd3 roltrim_drive_inv
+xc4 vdd vss clkd3 clkd4 roltrim_drive_inv
+xc5 vdd vss clkd4 clkb roltrim_drive_inv wn=1.5 wp=3
+xc6 vdd vss clkb clkl roltrim_drive_inv wn=3 wp=6
 
 * switch S, complementary
 * sel and selb cross together, so the charge that S dumps and the charge that it takes reach
@@ -45,8 +51,10 @@ xf5 vdd vss shfb shf roltrim_drive_inv
 xk1 vdd vss up_c upbc roltrim_drive_inv
 xk2 vdd vss park_c parkcb roltrim_drive_inv
 xk3 vdd vss parkcb parkc roltrim_drive_inv
-xk4 vdd vss share_c shcb roltrim_drive_inv
-xk5 vdd vss shcb shc roltrim_drive_inv
+* The coarse share gates are 8/0.5 each, about 40 fF on each phase, and must be off before clkl
+* rises, so the pull-up of shcb and the pull-down of shc are wide.
+xk4 vdd vss share_c shcb roltrim_drive_inv wn=1 wp=5
+xk5 vdd vss shcb shc roltrim_drive_inv wn=3 wp=2
 
 * wire loads
 cwk clkl vss 10f

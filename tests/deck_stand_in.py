@@ -25,7 +25,8 @@ def synthetic_deck(bench, dut, parameters, replace=None):
     kept = []
     blocks = 0
     for line in logical_lines((ROOT / "benches" / bench).read_text()):
-        if line.startswith(".include"):
+        # nodesets name the inner nets of the blocks that the stand-in replaces
+        if line.startswith((".include", ".nodeset")):
             continue
         words = line.split()
         if words and words[0].lower().startswith("x") and words[-1].startswith("roltrim_"):
