@@ -37,18 +37,22 @@ vinp inps 0 pulse({vcm-1m} {vcm+1m} {t_on+tclk/2} 20p 20p {tclk-20p} {2*tclk})
 rinp inps inp 1k
 
 * circuit and controller
-xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out roltrim_analog
-xctl clk rst_n run out sel_cal cal ready preset charge up_f park_f share_f up_c park_c share_c vddc 0
+* The controller takes the decision from the drivers' decision register.
+xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out dec
++ roltrim_analog
+xctl clk rst_n run dec sel_cal cal ready preset charge up_f park_f share_f up_c park_c share_c vddc 0
 + roltrim_ctrl_cells
 
 * controller pins' wire loads
 cwo out 0 5f
+cwd dec 0 5f
 cwr ready 0 5f
 cwc cal 0 5f
 
 .tran 50p {t_end} 0 0.5n
 
 .control
+set num_threads=1
 run
 let vsupply = v(vdd)[0]
 let half = vsupply/2

@@ -15,15 +15,16 @@ rsn sn inn 1k
 
 * S to vcal at the falling edge 1.5 clocks before the calibration edge
 * The calibration evaluation starts on the rising edge at 22 ns. sel_cal leaves the controller
-* ctrl_delay after its edge, the latest control of the routed controller at slow, as in the
-* trim bench's co-simulation.
+* one clock ahead, ctrl_delay after the falling edge at 12 ns, the latest control of the routed
+* controller at slow as in the trim bench's co-simulation, and the drivers' register moves S at
+* the falling edge at 16 ns.
 .param ctrl_delay=2.3n
-vsel sel_cal 0 pwl(0 0 {16n+ctrl_delay} 0 {16.05n+ctrl_delay} {vdd})
+vsel sel_cal 0 pwl(0 0 {12n+ctrl_delay} 0 {12.05n+ctrl_delay} {vdd})
 
 * memory idle
-* preset is high only through the operating point and the first nanosecond,
-* which starts the hold at vmid.
-vpre preset 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+* The preset starts the hold at vmid and opens at the falling edge at 12 ns, so that the
+* registers hold every control through the first two falling edges.
+vpre preset 0 pwl(0 {vdd} 8.3n {vdd} 8.35n 0)
 vupf up_f 0 0
 vparkf park_f 0 {vdd}
 vshf share_f 0 0
@@ -42,9 +43,21 @@ xcore vdd 0 inp inn inn ibias vbnc vcas vmid hold injf injc clkl sel selb pre pr
 xcaps 0 hold injf injc vmid roltrim_caps
 xbias vdd 0 ibias vbnc vcas vmid roltrim_bias
 xchg vdd 0 ibias chg chgb vmid roltrim_charge
-xdrv vdd 0 clk sel_cal preset charge up_f park_f share_f up_c park_c share_c clkl sel selb pre
+xret vdd 0 clk sel_cal preset charge up_f park_f share_f up_c park_c share_c out rsel rpre rchg
++ rupf rparkf rshf rupc rparkc rshc dec roltrim_retime
+xdrv vdd 0 clk rsel rpre rchg rupf rparkf rshf rupc rparkc rshc clkl sel selb pre
 + preb chg chgb upbf parkf shf shfb upbc parkc shc shcb roltrim_drive
 xsr vdd 0 outa outb out roltrim_sr
+
+* register state at the operating point
+* A flip-flop's state at the operating point is not defined, so it is steered to the levels of
+* the controls, which start the hold at vmid with S on inp. gmin and source stepping drop
+* nodesets, so the operating point is found by Newton's method from them alone.
+.options gminsteps=0 srcsteps=0
+.nodeset v(xret.msel)={vdd} v(xret.ssel)={vdd} v(xret.mpre)=0 v(xret.spre)=0 v(xret.mchg)={vdd}
++ v(xret.schg)={vdd} v(xret.mupf)={vdd} v(xret.supf)={vdd} v(xret.mparkf)=0 v(xret.sparkf)=0
++ v(xret.mshf)={vdd} v(xret.sshf)={vdd} v(xret.mupc)={vdd} v(xret.supc)={vdd} v(xret.mparkc)=0
++ v(xret.sparkc)=0 v(xret.mshc)={vdd} v(xret.sshc)={vdd}
 
 * reltol is tightened because the error sought is microvolts between two
 * nodes near 0.9 V.
@@ -84,7 +97,7 @@ let outputs = v(xcore.op) - v(xcore.on)
 
 let select_time = -1
 let calibration_time = -1
-meas tran select_time when v(sel_cal)=half rise=1
+meas tran select_time when v(sel)=half rise=1
 meas tran calibration_time when v(clk)=half rise=1 td=21.9n
 if select_time < 0 or calibration_time < 0
   echo error: an edge was not found
@@ -103,14 +116,16 @@ end
 
 * gate time constant from the 10% and 1% points of the 50 mV step
 let step = -1
-meas tran step find gates at=$&select_time
+let edge_time = -1
+meas tran edge_time when v(clk)=half fall=1 td=15.9n
+meas tran step find gates at=$&edge_time
 let tenth = step/10
 let hundredth = step/100
 let tenth_time = -1
 let hundredth_time = -1
 meas tran tenth_time when gates=tenth fall=1 td=$&select_time
 meas tran hundredth_time when gates=hundredth fall=1 td=$&select_time
-if step < 0.04 or tenth_time < 0 or hundredth_time < 0
+if edge_time < 0 or step < 0.04 or tenth_time < 0 or hundredth_time < 0
   echo error: the gate settling was not measured
   quit 1
 end

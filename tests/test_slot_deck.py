@@ -8,10 +8,11 @@ from deck_stand_in import ngspice, synthetic_deck  # noqa: F401
 
 VDD = 1.62
 
-# S moves ctrl_delay after the falling edge at 16 ns, and the calibration edge rises at 22 ns.
-CTRL_DELAY_NS = float(re.search(r"^\.param ctrl_delay=([\d.]+)n$",
-                                (Path(__file__).parents[1] / "benches" / "slot.sp").read_text(), re.M).group(1))
-SETTLE_NS = 22.025 - 16.025 - CTRL_DELAY_NS
+# S moves when the stand-in says, after the falling edge at 16 ns, and the calibration edge
+# rises at 22 ns.
+S_TIME_NS = float(re.search(r"^\.param s_time=([\d.]+)n$",
+                            (Path(__file__).parent / "cases" / "slot_dut.sp").read_text(), re.M).group(1))
+SETTLE_NS = 22.025 - S_TIME_NS
 
 
 def deck(tau, residual=0.0, extra=0.0, replace=None):
