@@ -62,7 +62,7 @@ def test_known_figures(ngspice):
     code, values, log = ngspice(deck())
     assert code == 0, log
     assert values["share_gap_ps"] == pytest.approx(130, abs=0.5)
-    assert values["edge_shift_ps"] == pytest.approx(3.0, abs=0.2)
+    assert values["edge_shift_ps"] == pytest.approx(1e-3 * (CTRL_LATE_PS - 300), abs=0.2)
     assert values["reset_share_gap_ps"] == pytest.approx(4300, abs=0.5)
     assert values["dec_capture_errors"] == 0
     assert values["dec_hold_ps"] == pytest.approx(492, abs=1)
@@ -97,7 +97,7 @@ def test_share_after_clkl_is_negative(ngspice):
 def test_edge_moving_against_the_delay(ngspice):
     code, values, log = ngspice(deck(skew=-4e-3))
     assert code == 0, log
-    assert values["edge_shift_ps"] == pytest.approx(12.0, abs=0.2)
+    assert values["edge_shift_ps"] == pytest.approx(4e-3 * (CTRL_LATE_PS - 300), abs=0.2)
 
 
 def test_wrong_capture_counted(ngspice):
