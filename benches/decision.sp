@@ -28,9 +28,8 @@ rsn sn inn 1k
 vsel sel_cal 0 0
 
 * memory idle
-* The preset starts the hold at vmid. The retiming registers' state at the operating point is
-* not defined, so preset and the other controls hold their levels through the falling edges at
-* 4 and 8 ns, and the preset switch opens at the one at 12 ns.
+* The preset starts the hold at vmid and opens at the falling edge at 12 ns, so that the
+* registers hold every control through the first two falling edges.
 vpre preset 0 pwl(0 {vdd} 8.3n {vdd} 8.35n 0)
 vupf up_f 0 0
 vparkf park_f 0 {vdd}

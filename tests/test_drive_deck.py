@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -6,7 +7,8 @@ from deck_stand_in import ngspice, synthetic_deck  # noqa: F401
 
 VDD = 1.8
 REGISTERS = ["sel", "pre", "chg", "upf", "parkf", "shf", "upc", "parkc", "shc", "dec"]
-CTRL_LATE_PS = 3800
+CTRL_LATE_PS = 1e3 * float(re.search(r"ctrl_late=([\d.]+)n", (Path(__file__).parents[1] / "benches"
+                                                               / "drive.sp").read_text()).group(1))
 
 
 def out_sources(od, delay=0.49, wrong=()):
