@@ -67,13 +67,14 @@ xn2 out s1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 
 + rsel rpre rchg rupf rparkf rshf rupc rparkc rshc dec
 
 * local clock
-* drives 20 flip-flop gates of about 0.5 um on each phase
+* each phase drives two gates of about 0.5 um in each of the ten flip-flops
 xck1 vdd vss clk ckb roltrim_retime_inv wn=3 wp=6
 xck2 vdd vss ckb ck roltrim_retime_inv wn=3 wp=6
 
 * S, preset and charging branch
-* S's driver feeds the selb transmission gate and the 7 um of its last inverter as well as
-* the sel path, so its edge must stay as sharp as a pin's
+* Outputs other than S's and dec are minimum inverters or gates, since each drives one minimum
+* inverter of roltrim_drive. S's driver feeds the selb transmission gate and the 7 um of its
+* last inverter as well as the sel path, so its edge must stay as sharp as a pin's.
 xfsel vdd vss sel_cal ck ckb msel ssel roltrim_retime_ff
 xosel vdd vss ssel rsel roltrim_retime_inv wn=2 wp=4
 xfpre vdd vss preset ck ckb mpre spre roltrim_retime_ff
@@ -101,6 +102,7 @@ xgshc vdd vss clk mshc sshc rshc roltrim_retime_share
 * out cannot move before the latch has been clocked through the clkl buffer, which is later
 * than this master closes
 xfdec vdd vss out ckb ck mdec sdec roltrim_retime_ff
+* dec runs to the controller's input pin
 xodec vdd vss sdec dec roltrim_retime_inv wn=1 wp=2
 
 * wire loads
