@@ -303,3 +303,33 @@ The residuals moved by up to one dither of the background loop. Its calibration 
 
 ## Steady-input residual with late controls
 With the controls co-simulated 2.3 ns after their edges, the CI run on fdb3956 read +0.460 mV for the residual after 17 slots with 50 mV steady on inp at slow, against +0.104 mV on 642d210 with the controls at 0.3 ns. The row's limit is 0.5 mV, so it is met with little margin. A trim run at slow with the same input and ctrl_delay = 1.6 ns (`signoff sim ... trim --corner slow --at steady=0.05 --at vos=0.02 --at ctrl_delay=1.6n`) read +0.339 mV, so the residual grows steadily with the delay rather than at one threshold. The fast corner, at the same 2.3 ns, read +0.111 mV, and the slot bench's error at the calibration edge stays at 0.003 mV with S as late. The most likely cause, not yet shown by a waveform, is that the share of the step after each calibration decision now reaches into the next evaluation by about the delay, and with a steady input every such evaluation kicks the preamp outputs and the trim pair's drains the same way. Ending the share before the next rising edge at the analog pins would need the controls timed from the latch clock in the drivers, or a faster controller at the slow library; neither has been tried. The routed controller's delays come from the flow's ss library at 100 C, while the analog slow corner is at 0 C.
+
+## Controls registered again in the drivers
+The cause named above was right. With every switch control registered again in the drivers at the falling edge after it leaves the controller, and each share gated by clock low, the same trim run at slow with 50 mV steady on inp below the calibration level (vos = +20 mV, 17 slots) read -0.164 mV on the extracted core, against -1.104 mV with the controls co-simulated 2.3 ns late and no registers. The controller now brings every control out one clock ahead of its use, and the timing that the switches see is set by the drivers' clock alone. The pipeline is written down once, in the datasheet's Timing section. The rows that cover it are listed in the design review (T1, T8, T9).
+
+## Start-up launch one clock early from the mirrors
+We first built the start-up launch condition from the mirrors of the drivers' registers alone. A mirror sees a launch one falling edge after the controller makes it, so at the edge after a launch the mirrors still showed both capacitors parked and a second step launched, 2,568 failures in the logic bench. The condition now also takes the controller's own park levels, which cover the edges from the launch until park rises, while the mirrors cover the one edge after that.
+
+## Slow setup from the step-count decodes
+The first retimed controller missed setup at the slow library by 0.357 ns, on the path from the step counter on the start-up clock gate through the coarse and first-step decodes to the fine sequencer on the background gate. The decodes are now flops, set one edge after the count moves, which the five-clock step leaves room for.
+
+## Share still on when clkl rose
+With the two-stage clkl buffer, clkl rose 135 ps after clk at slow. The fine share gates fell 9 to 17 ps after it, and the coarse 8/0.5 gates, driven by minimum inverters on about 40 fF, 160 to 210 ps after it. The clkl buffer now has six stages, the coarse share drivers are wider and the share gate's clock pull-down is 2 um. Both share gates of both capacitors are off at least 186 ps before clkl rises at slow and 95 ps at fast (drive bench). The decision time at slow rose from 1.08 to 1.27 ns, against 1.5 ns.
+
+## Fine share too short
+The gated share first opened 535 ps after the falling edge at slow, which left 1.6 ns of share. The input that switches last sat at the supply end of the gate's PMOS stack. It now sits next to the output, the stack is 3 um wide and the local clock 3/6, and the share opens after 416 ps and lasts 1.73 ns at slow.
+
+## Registers' state at the operating point
+Benches that start from an operating point found every register low, because a flip-flop that holds with the clock stopped has more than one operating point. In the decision bench the preset was therefore open, the hold sat at 0.81 V against vmid at 1.08 V, the trip point came out at -27 mV and 4 of 8 decisions went the wrong way. The drift bench's hold started at 1.13 V, and its coarse trim stopped 40 mV from the centre instead of 20 mV. The hold can't recover through the preset switch in the first clocks, because 12 pF behind it takes about 1 us and pulls vmid with it. Nodesets alone were dropped by ngspice's gmin stepping. The decision, core and slot benches now set the registers' nodes by nodesets with gmin and source stepping turned off, and the drift and steady benches hold them by .ic while the operating point is found, which also works when Newton's method needs stepping. Both start the registers in the state that the controls load at the first falling edge. The trim and power benches start from power-up and need neither.
+
+## Coarse share gate sized for a smaller capacitor
+The coarse share gate was sized for a 64 fF capacitor, but the drawn coarse capacitor is 126 to 145 fF with its wiring. At slow, with the hold near 0.9 V where both devices of the gate are weakest, 5% of a down step was still unshared at the end of the share. At 18 um it settles to 0.7% in 2 ns, and the range above zero at slow grew by 1.5 mV. The pair leaks 160 pA at fast against 71 pA before, and the drift bench at fast went from -0.064 to -0.120 mV (limit 0.3 mV). The core grew from 47 to 52 um in height.
+
+## Hold stack terminals
+Both hold capacitors had hold on the shared metal-4 electrode, which the kit's stack cannot draw. The kit's generators put the first terminal of cap_mim_m3_1 on metal 4 and its second on metal 3, and the first of cap_mim_m3_2 on metal 5 and its second on metal 4. The first capacitor's terminals are now swapped, so metal 4 is vss and hold is on metal 3 and metal 5. No figure moved.
+
+## Decks that did not stop on their own errors
+Known-answer tests of the decks' control blocks found four holes. The power bench echoed an error about ready without stopping, and a sum with one term lost or of the wrong sign could still pass. The drift bench printed a leakage of 0 pA when the hold capacitance was not read, and carried on through missing marker windows and a gain step that never reached the preamp. The trim bench paused when ready reached vdd/2, the level that it then measured ready's rise at, so the measure found no crossing inside the data (the old runs passed only because the pause came a solver step late). Each now stops with an error, the power row has a floor at the bias's own 0.054 mW, and the trim bench pauses at three quarters of vdd.
+
+## Metastable capture by the decision register
+The decision register takes the SR latch at the rising edge that starts the next evaluation, 4 ns after the evaluation began, and the controller samples the register 2 ns later. At slow the latch decides in 1.08 ns at 1 mV of overdrive and about 1.37 ns at 0.1 mV, so the register can take an undecided latch only within microvolts of the trip point. The SR latch then holds the previous decision, or the register resolves late with many time constants to spare. Either way the decision is wrong at most by that tiny overdrive, so at most one fine step goes the wrong way and the next calibration decision steps back. In start-up a lost reversal costs one more fine step. The logic bench's comparator takes 1082 + 126 ln(1 mV/|od|) ps to decide, loses a decision not made by the falling edge, and in 31,763 decisions lost 13, 3 of which a step followed, with no residual check failing.
