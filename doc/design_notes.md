@@ -320,7 +320,7 @@ With the two-stage clkl buffer, clkl rose 135 ps after clk at slow. The fine sha
 The gated share first opened 535 ps after the falling edge at slow, which left 1.6 ns of share. The input that switches last sat at the supply end of the gate's PMOS stack. It now sits next to the output, the stack is 3 um wide and the local clock 3/6, and the share opens after 416 ps and lasts 1.73 ns at slow.
 
 ## Registers' state at the operating point
-Benches that start from an operating point found every register low, because a flip-flop that holds with the clock stopped has more than one operating point. In the decision bench the preset was therefore open, the hold sat at 0.81 V against vmid at 1.08 V, the trip point came out at -27 mV and 4 of 8 decisions went the wrong way. The drift bench's hold started at 1.13 V, and its coarse trim stopped 40 mV from the centre instead of 20 mV. The hold can't recover through the preset switch in the first clocks, because 12 pF behind it takes about 1 us and pulls vmid with it. Nodesets alone were dropped by ngspice's gmin stepping. The decision, core and slot benches now set the registers' nodes by nodesets with gmin and source stepping turned off, and the drift and steady benches hold them by .ic while the operating point is found, which also works when Newton's method needs stepping. Both start the registers in the state that the controls load at the first falling edge. The trim and power benches start from power-up and need neither.
+Benches that start from an operating point found every register low, because a flip-flop that holds with the clock stopped has more than one operating point. In the decision bench the preset was therefore open, the hold sat at 0.81 V against vmid at 1.08 V, the trip point came out at -27 mV and 4 of 8 decisions went the wrong way. The drift bench's hold started at 1.13 V with vmid pulled along, so the trip point that its coarse trim should bring to 20 mV read 40 mV before a single step. The hold can't recover through the preset switch in the first clocks, because 12 pF behind it takes about 1 us and pulls vmid with it. Nodesets alone were dropped by ngspice's gmin stepping. The decision, core and slot benches now set the registers' nodes by nodesets with gmin and source stepping turned off, and the drift and steady benches hold them by .ic while the operating point is found, which also works when Newton's method needs stepping. Both start the registers in the state that the controls load at the first falling edge. The trim and power benches start from power-up and need neither.
 
 ## Coarse share gate sized for a smaller capacitor
 The coarse share gate was sized for a 64 fF capacitor, but the drawn coarse capacitor is 126 to 145 fF with its wiring. At slow, with the hold near 0.9 V where both devices of the gate are weakest, 5% of a down step was still unshared at the end of the share. At 18 um it settles to 0.7% in 2 ns, and the range above zero at slow grew by 1.5 mV. The pair leaks 160 pA at fast against 71 pA before, and the drift bench at fast went from -0.064 to -0.120 mV (limit 0.3 mV). The core grew from 47 to 52 um in height.
