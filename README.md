@@ -1,15 +1,15 @@
 # Roltrim
 
-Roltrim is a 250 MHz clocked comparator for an on-die supply-droop detector, built from the 1.8 V core devices of SKY130. It trims its own input offset to below 0.5 mV and keeps the trim as a voltage on a 12 pF MIM capacitor, moved in small steps by charge sharing: a small injection capacitor is reset to a rail and then shared onto the hold. A SystemVerilog controller runs an up/down search after a counted preset at start-up and then recalibrates in the background on one clock in sixteen. The preamp's input pair is cascoded, so the latch's kickback does not turn unequal source impedances into offset. The comparator core (preamp with its input switch, latch, memory switches and trim transconductor) is drawn in Magic and signed off extracted. It runs from 1.62 to 1.98 V over 0 to 100 C.
+Roltrim is a 250 MHz clocked comparator for an on-die supply-droop detector, built from the 1.8 V core devices of SKY130. It trims its own input offset to below 0.5 mV and keeps the trim as a voltage on a 12 pF MIM capacitor, moved in small steps by charge sharing: a small injection capacitor is reset to a rail and then shared onto the hold. A SystemVerilog controller runs an up/down search after a counted preset at start-up and then recalibrates in the background on one clock in sixteen. The preamp's input pair is cascoded, so the latch's kickback does not turn unequal source impedances into offset. The drivers register every switch control again at the falling edge after it leaves the controller, and the decision at the rising edge that starts the next evaluation, so no switch edge depends on how late the routed controller is. The comparator core (preamp with its input switch, latch, memory switches and trim transconductor) is drawn in Magic and signed off extracted. It runs from 1.62 to 1.98 V over 0 to 100 C.
 
 ```
  inp ───┐                      op/on
- vcal ──┤S├──► preamp ──────────┬──────► StrongARM ──► SR ──► out ──┐
- inn ───────►  (cascoded,       │           ▲ clk                   │
-                R loads)        │ steered current                   ▼
- ibias ─► bias ─► tails, vmid   └── trim gm ◄── hold ◄── memory ◄── ctrl (SV)
-          charging branch ─┘         ▲ vmid      Chold    switches     │
-                                                 Cinj f/c  ◄───────────┘
+ vcal ──┤S├──► preamp ──────────┬──────► StrongARM ──► SR ──► out ──► decision ──┐
+ inn ───────►  (cascoded,       │           ▲ clkl                       register   │ dec
+                R loads)        │ steered current                                   ▼
+ ibias ─► bias ─► tails, vmid   └── trim gm ◄── hold ◄── memory ◄── drivers ◄── ctrl (SV)
+          charging branch ─┘         ▲ vmid      Chold    switches   retiming
+                                                 Cinj f/c            registers
 ```
 
 ## Results
