@@ -51,10 +51,10 @@ xf5 vdd vss shfb shf roltrim_drive_inv
 xk1 vdd vss up_c upbc roltrim_drive_inv
 xk2 vdd vss park_c parkcb roltrim_drive_inv
 xk3 vdd vss parkcb parkc roltrim_drive_inv
-* The coarse share gates are 8/0.5 each, about 40 fF on each phase, and must be off before clkl
+* The coarse share gates are 18/0.5 each, about 90 fF on each phase, and must be off before clkl
 * rises, so the pull-up of shcb and the pull-down of shc are wide.
-xk4 vdd vss share_c shcb roltrim_drive_inv wn=1 wp=5
-xk5 vdd vss shcb shc roltrim_drive_inv wn=3 wp=2
+xk4 vdd vss share_c shcb roltrim_drive_inv wn=1 wp=10
+xk5 vdd vss shcb shc roltrim_drive_inv wn=6 wp=2
 
 * wire loads
 cwk clkl vss 10f

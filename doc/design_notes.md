@@ -323,7 +323,7 @@ The gated share first opened 535 ps after the falling edge at slow, which left 1
 Benches that start from an operating point found every register low, because a flip-flop that holds with the clock stopped has more than one operating point. In the decision bench the preset was therefore open, the hold sat at 0.81 V against vmid at 1.08 V, the trip point came out at -27 mV and 4 of 8 decisions went the wrong way. The drift bench's hold started at 1.13 V with vmid pulled along, so the trip point that its coarse trim should bring to 20 mV read 40 mV before a single step. The hold can't recover through the preset switch in the first clocks, because 12 pF behind it takes about 1 us and pulls vmid with it. Nodesets alone were dropped by ngspice's gmin stepping. The decision, core and slot benches now set the registers' nodes by nodesets with gmin and source stepping turned off, and the drift and steady benches hold them by .ic while the operating point is found, which also works when Newton's method needs stepping. Both start the registers in the state that the controls load at the first falling edge. The trim and power benches start from power-up and need neither.
 
 ## Coarse share gate sized for a smaller capacitor
-The coarse share gate was sized for a 64 fF capacitor, but the drawn coarse capacitor is 126 to 145 fF with its wiring. At slow, with the hold near 0.9 V where both devices of the gate are weakest, 5% of a down step was still unshared at the end of the share. At 18 um it settles to 0.7% in 2 ns, and the range above zero at slow grew by 1.5 mV. The pair leaks 160 pA at fast against 71 pA before, and the drift bench at fast went from -0.064 to -0.120 mV (limit 0.3 mV). The core grew from 47 to 52 um in height.
+The coarse share gate was sized for a 64 fF capacitor, but the drawn coarse capacitor is 126 to 145 fF with its wiring. At slow, with the hold near 0.9 V where both devices of the gate are weakest, 5% of a down step was still unshared at the end of the share. At 18 um it settles to 0.7% in 2 ns, and the range above zero at slow grew by 1.5 mV. The pair leaks 160 pA at fast against 71 pA before, and the drift bench at fast went from -0.064 to -0.120 mV (limit 0.3 mV). The core grew from 47 to 52 um in height. The wider gate also loaded its drivers, and the drive bench's share gap at fast fell from 95 to 51 ps against the row's 50 ps. The coarse share drivers are now twice as wide (the shcb pull-up 10 um, the shc pull-down 6 um) and the share gate's clock pull-down in the registers 3 um, which gives 98 ps at fast.
 
 ## Hold stack terminals
 Both hold capacitors had hold on the shared metal-4 electrode, which the kit's stack cannot draw. The kit's generators put the first terminal of cap_mim_m3_1 on metal 4 and its second on metal 3, and the first of cap_mim_m3_2 on metal 5 and its second on metal 4. The first capacitor's terminals are now swapped, so metal 4 is vss and hold is on metal 3 and metal 5. No figure moved.
