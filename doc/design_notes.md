@@ -305,7 +305,18 @@ The residuals moved by up to one dither of the background loop. Its calibration 
 With the controls co-simulated 2.3 ns after their edges, the CI run on fdb3956 read +0.460 mV for the residual after 17 slots with 50 mV steady on inp at slow, against +0.104 mV on 642d210 with the controls at 0.3 ns. The row's limit is 0.5 mV, so it is met with little margin. A trim run at slow with the same input and ctrl_delay = 1.6 ns (`signoff sim ... trim --corner slow --at steady=0.05 --at vos=0.02 --at ctrl_delay=1.6n`) read +0.339 mV, so the residual grows steadily with the delay rather than at one threshold. The fast corner, at the same 2.3 ns, read +0.111 mV, and the slot bench's error at the calibration edge stays at 0.003 mV with S as late. The most likely cause, not yet shown by a waveform, is that the share of the step after each calibration decision now reaches into the next evaluation by about the delay, and with a steady input every such evaluation kicks the preamp outputs and the trim pair's drains the same way. Ending the share before the next rising edge at the analog pins would need the controls timed from the latch clock in the drivers, or a faster controller at the slow library; neither has been tried. The routed controller's delays come from the flow's ss library at 100 C, while the analog slow corner is at 0 C.
 
 ## Controls registered again in the drivers
-The cause named above was right. With every switch control registered again in the drivers at the falling edge after it leaves the controller, and each share gated by clock low, the same trim run at slow with 50 mV steady on inp below the calibration level (vos = +20 mV, 17 slots) read -0.164 mV on the extracted core, against -1.104 mV with the controls co-simulated 2.3 ns late and no registers. The controller now brings every control out one clock ahead of its use, and the timing that the switches see is set by the drivers' clock alone. The registers are a leaf of their own, roltrim_retime, placed between the controller's pins and roltrim_drive in the analog top. The range and model benches drive roltrim_drive directly with the clock held, to characterise the memory, and registers inside roltrim_drive would have taken those switches away from them. The pipeline is written down once, in the datasheet's Timing section. The rows that cover it are listed in the design review (T1, T8, T9).
+The cause named above was right. With every switch control registered again in the drivers at the falling edge after it leaves the controller, and each share gated by clock low, the same trim run at slow with 50 mV steady on inp below the calibration level (vos = +20 mV, 17 slots) read -0.164 mV on the extracted core, against -1.104 mV with the controls co-simulated 2.3 ns late and no registers. The controller now brings every control out one clock ahead of its use, and the timing that the switches see is set by the drivers' clock alone. Trim runs with `signoff sim` on the merged sources (extracted core, the other cells schematic, controls co-simulated 2.3 ns late, 17 slots with inp steady, vos = +20 mV), each residual read at both levels of the limit cycle:
+
+| Corner | Steady input | Before (no registers) | Residual, level a | Residual, level b | Wrong decisions |
+|---|---|---|---|---|---|
+| slow | +50 mV | +0.460 mV | +0.019 mV | -0.092 mV | 0 |
+| slow | -50 mV | -1.104 mV | -0.099 mV | -0.078 mV | 0 |
+| sf | +50 mV | +0.639 mV | +0.099 mV | +0.021 mV | 0 |
+| sf | -50 mV | -0.639 mV | -0.052 mV | +0.030 mV | 0 |
+| fast | +50 mV | +0.111 mV | +0.046 mV | -0.052 mV | 0 |
+| fast | -50 mV | -0.272 mV | -0.150 mV | -0.037 mV | 0 |
+
+The short bench with the loop held (steady.sp) moved the calibration trip point by at most -0.050 mV at slow, -0.045 mV at sf and -0.033 mV at fast for inp steady at +-50 and +-100 mV. The registers are a leaf of their own, roltrim_retime, placed between the controller's pins and roltrim_drive in the analog top. The range and model benches drive roltrim_drive directly with the clock held, to characterise the memory, and registers inside roltrim_drive would have taken those switches away from them. The pipeline is written down once, in the datasheet's Timing section. The rows that cover it are listed in the design review (T1, T8, T9).
 
 ## Start-up launch one clock early from the mirrors
 We first built the start-up launch condition from the mirrors of the drivers' registers alone. A mirror sees a launch one falling edge after the controller makes it, so at the edge after a launch the mirrors still showed both capacitors parked and a second step launched, 2,568 failures in the logic bench. The condition now also takes the controller's own park levels, which cover the edges from the launch until park rises, while the mirrors cover the one edge after that.
