@@ -48,7 +48,7 @@ The controller in the power row is the synthesised netlist on the kit's transist
 
 ## Operating requirements
 
-rst_n must be held low for at least 16 clock cycles with the clock running, after power-up as after any later reset. While rst_n is low, and for 448 clocks after it rises, the controller keeps the hold preset to vmid. The vmid charging branch runs for the first 224 of those clocks and is off for the rest. The search therefore starts 1.79 us after rst_n rises at 250 MHz. In the trim runs of the CI run behind the table vmid moved by at most 0.37 mV from the end of the preset to the end of the run at every corner, from power-up as from a hold at either end of its range, and by up to 2.2 mV over the ten mismatch draws at tt, where the step that mismatch leaves when the charging branch turns off is still settling. The background loop follows that movement. ready rises when the search ends, 0.07 to 0.63 us later in those runs. The two counts are the controller's parameters PRESET_CLOCKS and CHARGE_CLOCKS. They were sized at the slow corner from power-up, where the hold charges through the preset switch and settles last, and at tt with mismatch, where the step left when the charging branch turns off takes longest to settle.
+rst_n must be held low for at least 16 clock cycles with the clock running, after power-up as after any later reset. While rst_n is low, and for 448 clocks after it rises, the controller keeps the hold preset to vmid, and the drivers open the preset switch one clock later. The vmid charging branch runs for the first 224 of those clocks and is off for the rest. The search therefore starts about 1.8 us after rst_n rises at 250 MHz. In the trim runs of the CI run behind the table vmid moved by at most 0.37 mV from the end of the preset to the end of the run at every corner, from power-up as from a hold at either end of its range, and by up to 2.2 mV over the ten mismatch draws at tt, where the step that mismatch leaves when the charging branch turns off is still settling. The background loop follows that movement. ready rises when the search ends, 0.07 to 0.63 us later in those runs. The two counts are the controller's parameters PRESET_CLOCKS and CHARGE_CLOCKS. They were sized at the slow corner from power-up, where the hold charges through the preset switch and settles last, and at tt with mismatch, where the step left when the charging branch turns off takes longest to settle.
 
 inp and inn may each be driven from 10 Ohm to 2 kOhm, independently, at a common mode of 0.9 V. vcal is tied to inn in use. A decision made while cal is high is not a comparison of inp with inn and must be ignored: cal flags the decision before each calibration decision, the calibration decision itself and the first decision after it, so 13 of every 16 decisions compare inp with inn. ibias is 10 uA into the bias mirror. run may change only within 1 ns after a rising edge of clk, because the controller samples it at the falling edges. The clock may stop only low, and only after the fourth falling edge after run falls, when the drivers have ended the last share and parked both capacitors.
 
