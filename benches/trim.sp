@@ -37,7 +37,7 @@ Roltrim trim: power-up, untrimmed trip point, start-up search, background, resid
 * This doubles the run, but an initial condition on the hold would start the rest of the
 * circuit from a state that no user reaches. The first trim needs vcal's own source (tie = 0).
 .param warm_on={abs(warm) > 0.5 ? 1 : 0}
-.param k_warm={16+n_preset+step_clocks*coarse_max+8}
+.param k_warm={16+n_preset+step_clocks*coarse_max+16}
 .param t_base={warm_on*k_warm*tclk}
 .param t_rel1={warm_on ? k_rel*tclk : 1e-9} t_cut={warm_on ? t_base : 2e-9}
 .param v_first={warm_on*vdd} vos_first={warm_on ? 0.1*warm : vos}
