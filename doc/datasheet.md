@@ -110,11 +110,11 @@ The table comes from the CI run on commit fdb3956 (`bash .ci/run` on a clean clo
 | Residual, 10 Ohm on inp, 2 kOhm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | +0.131 mV | fast | extracted core | met |
 | Wrong decisions, the same sources (own row) | 0 | 0 | every corner | extracted core | met |
 
-The co-simulated controller brings its controls out 2.3 ns after their clock edges, the latest that the routed controller gives at slow. The residual with a steady 50 mV input depends on that delay (+0.10 mV with the controls at 0.3 ns, +0.34 mV at 1.6 ns, +0.46 mV at 2.3 ns, all at slow), and it is the row with the least margin.
+The co-simulated controller brings its controls out 2.3 ns after their clock edges, the latest that the routed controller gives at slow. The drivers' registers take them at the next falling edge, so the switch edges move by less than 3 ps between controls 0.3 and 3.8 ns late (drive bench), and the trim runs do not sweep the delay.
 
 ### Controller
 
-The controller synthesises to 169 cells of sky130_fd_sc_hd (47 flip-flops and 2 clock gates). Its own testbench runs 26 cases around a behavioural memory and comparator with the model's step law, on the RTL and on the synthesised netlist, and a reset test that starts every input unknown. Through the kit's OpenROAD flow at 250 MHz with a 5% derate it closes with +0.047 ns of setup slack at the slow library (ss, 100 C, 1.60 V) and +0.214 ns of hold slack at the fast one (ff, -40 C, 1.95 V), with no routing or design-rule violation. Each control that drives a switch must reach its pin within 2.5 ns of its clock edge, which is what the transistor benches simulate, and cal and ready reach the user's logic 0.5 ns before the next edge. report_power of the routed controller in the background gives 121 uW at the typical library, against 74 uW for the controller's share of the power row (transistor netlist without the routed clock tree), so the plan's 100 uW budget for the controller holds on transistors but not in the routed estimate.
+The controller synthesises to 169 cells of sky130_fd_sc_hd (47 flip-flops and 2 clock gates). Its own testbench runs 26 cases around a behavioural memory and comparator with the model's step law, on the RTL and on the synthesised netlist, and a reset test that starts every input unknown. Through the kit's OpenROAD flow at 250 MHz with a 5% derate it closes with +0.047 ns of setup slack at the slow library (ss, 100 C, 1.60 V) and +0.214 ns of hold slack at the fast one (ff, -40 C, 1.95 V), with no routing or design-rule violation. Each control that drives a switch is timed to the drivers' registers, which take it at the next falling edge (setup 0.35 ns at slow, hold 0.15 ns at fast, with 0.2 ns of clock skew either way), and dec is timed as an input from the rising edge. cal and ready reach the user's logic 0.5 ns before the next edge. report_power of the routed controller in the background gives 121 uW at the typical library, against 74 uW for the controller's share of the power row (transistor netlist without the routed clock tree), so the plan's 100 uW budget for the controller holds on transistors but not in the routed estimate.
 
 ## Model
 
@@ -156,4 +156,4 @@ The decision time is measured from the clk pin to out crossing mid-supply, with 
 
 ![Comparator core layout](roltrim_core_layout.png)
 
-The comparator core (preamp with S and its dummy, latch, memory switches and trim transconductor) is drawn in Magic from the kit's device generators by layout/roltrim_core.tcl and measures 102 x 47 um. The input pair and the trim pair are common-centroid with dummies, and the hold and injection nets are kept short and away from the clock and the switch controls. The memory capacitors, bias, drivers and SR latch are not drawn and are simulated as schematics with estimated wire loads.
+The comparator core (preamp with S and its dummy, latch, memory switches and trim transconductor) is drawn in Magic from the kit's device generators by layout/roltrim_core.tcl and measures 102 x 52 um. The input pair and the trim pair are common-centroid with dummies, and the hold and injection nets are kept short and away from the clock and the switch controls. The memory capacitors, bias, drivers with their retiming registers, and SR latch are not drawn and are simulated as schematics with estimated wire loads.
