@@ -173,12 +173,25 @@ set xtrtol=7
 
 * power-up and preset
 * Without a tmax on the .tran line, tstep bounds the step unless nostepsizelimit is set when
-* the run starts or resumes.
+* the run starts or resumes. The supply ramp keeps the bound: with free steps across it the
+* solver stopped on a time step too small at fast, where the registers' first falling edge
+* meets the end of the ramp.
+stop when time > 40n
+run
+delete all
+if time[length(time)-1] < 40n
+  echo "Error: the run stopped during power-up"
+  quit 1
+end
 set nostepsizelimit
 stop when v(fine) > 0.5
-run
+resume
 unset nostepsizelimit
 delete all
+if v(fine)[length(v(fine))-1] < 0.5
+  echo "Error: the run stopped before the preset opened"
+  quit 1
+end
 
 * untrimmed trip point and start-up search
 * The run pauses once ready is past three quarters of vdd, so that its crossing of vdd/2 lies
