@@ -122,7 +122,7 @@ The Python model (model/roltrim_model.py) holds the step law, the trim character
 
 ![Fine steps on the transistors and in the model](step_law.png)
 
-The transistor pattern moves the hold with coarse steps from vmid up to about 1.34 V and down to about 0.35 V, and takes a fine step up and down at every eighth coarse step. The model predicts each of the 44 fine steps from the hold voltage where it began.
+The transistor pattern moves the hold with coarse steps from vmid up to about 1.34 V and down to about 0.35 V, and takes a fine step up and down at every eighth coarse step. The model predicts each of the 44 fine steps from the hold voltage where it began. The step law and trim characteristic curves come from `make datasheet-data` on ba3ee3f and have not been rerun since the drivers' registers and the wider coarse share gate, which change neither the fine steps nor the trim transconductor.
 
 ![Trim characteristic](trim_characteristic.png)
 
@@ -150,7 +150,7 @@ The background loop is a bang-bang loop with one fine step a slot, so the trim d
 
 ![Decision time against overdrive](decision_time.png)
 
-The decision time is measured from the clk pin to out crossing mid-supply, with the input alternating by the overdrive about the trip point, on the extracted core at slow (ss, 1.62 V, 0 C). Positive overdrive gives a rising out, which is the slower edge. These out delays also set the input delay on dec for the controller's timing.
+The decision time is measured from the clk pin to out crossing mid-supply, with the input alternating by the overdrive about the trip point, on the extracted core at slow (ss, 1.62 V, 0 C). Positive overdrive gives a rising out, which is the slower edge. The curve comes from `make datasheet-data` on ba3ee3f, before the drivers' registers, and has not been rerun since. The clkl buffer has since grown from two stages to six, so that every share is off before the latch's clock rises, and the decision time at 1 mV in the table above is about 0.19 ns longer than the curve shows. The controller no longer reads out itself: it reads the decision register, which takes out at the next rising edge.
 
 ## Layout
 
