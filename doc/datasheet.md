@@ -122,7 +122,7 @@ The Python model (model/roltrim_model.py) holds the step law, the trim character
 
 ![Fine steps on the transistors and in the model](step_law.png)
 
-The transistor pattern moves the hold with coarse steps from vmid up to about 1.34 V and down to about 0.35 V, and takes a fine step up and down at every eighth coarse step. The model predicts each of the 44 fine steps from the hold voltage where it began. The step law and trim characteristic curves come from `make datasheet-data` on ba3ee3f and have not been rerun since the drivers' registers and the wider coarse share gate, which change neither the fine steps nor the trim transconductor.
+The transistor pattern moves the hold with coarse steps from vmid up to about 1.34 V and down to about 0.35 V, and takes a fine step up and down at every eighth coarse step. The model predicts each of the 44 fine steps from the hold voltage where it began. The step law and trim characteristic curves come from `make datasheet-data` on ba3ee3f and have not been rerun since the drivers' registers and the wider coarse share gate. A model bench run at tt after those changes (`signoff sim signoff/roltrim.toml model --corner tt`) gave a fine step error of 7.55%, against 7.6% on ba3ee3f.
 
 ![Trim characteristic](trim_characteristic.png)
 
