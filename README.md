@@ -63,7 +63,7 @@ make check    # builds the controller and the drawn core, and runs the unit test
 
 `make signoff` runs `signoff run signoff/roltrim.toml`, every bench at every corner of its rows, and `signoff run signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction and one row on the core). Only a last line of SIGNOFF PASS is signed off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make check`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The CI run behind the table took 1413 s of wall time on 8 cores, within the aim of 30 minutes, with no other simulation on the machine. A trim run at tt takes about 160 CPU seconds (measured outside CI), under the aim of 3 CPU minutes: the solver takes free steps through the counted preset, where no decision counts, and holds its step to 25 ps from 16 clocks before the preset opens, because the latch regenerates in tens of picoseconds at fast.
 
-`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passives ranges that the sign-off corners leave out, and writes [doc/crossings.md](doc/crossings.md). It is not part of CI. The record there was made on a1a2b87, before the controls were co-simulated 2.3 ns late and the trim run was shortened, and has not been rerun since.
+`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passives ranges that the sign-off corners leave out, and writes [doc/crossings.md](doc/crossings.md). It is not part of CI. The record there was made on a1a2b87, before the controls were co-simulated 2.3 ns late, the trim run was shortened and the drivers' registers were added, and has not been rerun since.
 
 `make logic` runs the controller's own testbench and reset test in Icarus, on the RTL and on the synthesised netlist, and `make flow` takes the controller through the kit's stock OpenROAD flow and prints its slack at the slow and fast libraries. Both are command benches of the sign-off run too. `make datasheet-data` reruns the model bench at every corner and the decision bench over overdrive (about 15 minutes) and keeps their curves in `doc/data`, and `make plots` draws the datasheet's figures from those tables.
 
@@ -80,6 +80,6 @@ The design is described in [doc/datasheet.md](doc/datasheet.md) (operation, pins
 | `flow/` | the controller's OpenROAD flow script, its constraints and its timing read-out |
 | `benches/` | ngspice testbenches, their pattern generators and measurement scripts, the cells and benches shared by sign-off and the crossings |
 | `scripts/` | synthesis of the controller, its transistor-level netlist, the crossings run and the datasheet's curves and plots |
-| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `signoff/` | the sign-off configurations, the locked limits, the open items, and in `signoff/rows/` rows that a configuration includes ahead of the locked ones |
 | `tests/` | unit tests of the measurement scripts and the model; `tests/logic/` holds the controller's testbench, `tests/cases/` the tests' inputs and `tests/faults/` the planted faults |
 | `doc/` | datasheet with its plots and their tables (`doc/data`), design review, design notes and crossings |
