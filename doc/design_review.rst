@@ -131,10 +131,11 @@ short transients of the bias, memory and preamp.
      - Steady 50 mV on inp through the background could let the controller take the next
        input decision for the calibration decision if it sampled out late.
      - checked
-     - The controller samples out at the falling edge that ends the evaluation. The decision
-       bench prints the earliest and latest out delay from the clock pin at 1 mV and 50 mV
-       overdrive, which set the flow's input delays on dec.
-     - ``residual_offset_steady_input`` at slow and fast; the flow's slack rows.
+     - The controller sampled out at the falling edge that ends the evaluation. Since T3 the
+       drivers register out at the rising edge that starts the next evaluation, before clkl
+       rises, and the controller reads that register.
+     - ``residual_offset_steady_input`` at slow, sf and fast; ``dec_capture_errors``; the
+       flow's slack rows.
    * - S4
      - Below a hold of about 0.45 to 0.52 V an up step moves the trim back by 1 to 2 uV, past
        the lower knee of the characteristic.
@@ -207,9 +208,12 @@ simulation. Each was checked on the first cut.
        inp for the calibration decision, and the trim would walk to its end with a steady
        input. Co-simulation has no clock-tree delay.
      - high
-     - Did not hold in co-simulation, since out is sampled at the falling edge that ends the
-       evaluation (S3). The flow's input delays come from the decision bench's out delays.
-     - As S3.
+     - Did not hold in co-simulation, since out was sampled at the falling edge that ends the
+       evaluation (S3). The decision register of T3 samples at the next rising edge, but in the
+       drivers, before the six-stage clkl buffer lets the latch evaluate again, so out still
+       holds the decision of the evaluation before.
+     - As S3; the drive bench prints ``dec_hold_ps``, the time from the capturing edge to out's
+       earliest change.
    * - C3
      - Unequal source impedances turn the latch's kickback into an offset that calibration does
        not see, and benches with 1 kOhm on every input hide it.
@@ -241,8 +245,8 @@ in the same way.
        also flags that first decision after the slot, so 13 of every 16 decisions compare inp
        with inn.
      - ``errors_source_inp`` and ``errors_source_inn`` at every corner. The trim bench's
-       background pattern gives that decision the same sign after every slot, so the rows do
-       not cover both signs.
+       background pattern flips every 16 clocks, so the decisions after successive slots take
+       both signs (T7).
 
 Third round
 -----------
