@@ -60,7 +60,8 @@ sign-off run, its figure is in the README.
        leaves the hold on the reset switches.
      - high
      - Injection nodes parked at vss by their reset NMOS between steps and while run is low. After
-       run falls no step starts and all controls are low within three clocks. The coarse share
+       run falls no step starts and all controls are low within three clocks (four falling edges
+       at the switches since the drivers' registers, T8). The coarse share
        NMOS is standard-vt, because an lvt one of its width leaks over 100 pA.
      - ``drift`` row at fast, with run dropped right after a slot and no initial conditions on the
        injection nodes; the bench prints the hold current. The logic bench drops run in every

@@ -42,7 +42,7 @@ The controller's outputs are flops on the falling edge, and they lead the switch
 
 A step therefore takes five clocks, and the longest start-up search (128 coarse and 48 fine steps) 880 clocks. The controller tests the switch side of the registers through mirrors of them (S on vcal, parked, preset open), and cal moves with S, so it flags exactly the decision before each calibration decision, the calibration decision and the first decision after it.
 
-The decision register can capture a decision that is not yet made only within microvolts of the trip point, because the latch decides in 1.08 ns at 1 mV and about 1.37 ns at 0.1 mV at slow, against 4 ns to the capturing edge. The register then holds the previous decision or resolves late, and the controller samples it 2 ns later. Such a decision is wrong at most by that tiny overdrive, so it makes at most one fine step the wrong way, which the next calibration decision undoes.
+The decision register can capture a decision that is not yet made only within microvolts of the trip point, because the latch decides within 1.27 ns of clk at 1 mV and, by the decision-time curve, about 1.6 ns at 0.1 mV at slow, against 4 ns to the capturing edge. The register then holds the previous decision or resolves late, and the controller samples it 2 ns later. Such a decision is wrong at most by that tiny overdrive, so it makes at most one fine step the wrong way, which the next calibration decision undoes.
 
 ## Pins
 

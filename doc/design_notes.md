@@ -343,4 +343,4 @@ Both hold capacitors had hold on the shared metal-4 electrode, which the kit's s
 Known-answer tests of the decks' control blocks found four holes. The power bench echoed an error about ready without stopping, and a sum with one term lost or of the wrong sign could still pass. The drift bench printed a leakage of 0 pA when the hold capacitance was not read, and carried on through missing marker windows and a gain step that never reached the preamp. The trim bench paused when ready reached vdd/2, the level that it then measured ready's rise at, so the measure found no crossing inside the data (the old runs passed only because the pause came a solver step late). Each now stops with an error, the power row has a floor at the bias's own 0.054 mW, and the trim bench pauses at three quarters of vdd.
 
 ## Metastable capture by the decision register
-The decision register takes the SR latch at the rising edge that starts the next evaluation, 4 ns after the evaluation began, and the controller samples the register 2 ns later. At slow the latch decides in 1.08 ns at 1 mV of overdrive and about 1.37 ns at 0.1 mV, so the register can take an undecided latch only within microvolts of the trip point. The SR latch then holds the previous decision, or the register resolves late with many time constants to spare. Either way the decision is wrong at most by that tiny overdrive, so at most one fine step goes the wrong way and the next calibration decision steps back. In start-up a lost reversal costs one more fine step. The logic bench's comparator takes 1082 + 126 ln(1 mV/|od|) ps to decide, loses a decision not made by the falling edge, and in 31,763 decisions lost 13, 3 of which a step followed, with no residual check failing.
+The decision register takes the SR latch at the rising edge that starts the next evaluation, 4 ns after the evaluation began, and the controller samples the register 2 ns later. At slow the latch decided in 1.08 ns at 1 mV of overdrive and about 1.37 ns at 0.1 mV before the clkl buffer grew, and about 0.19 ns later since, so the register can take an undecided latch only within microvolts of the trip point. The SR latch then holds the previous decision, or the register resolves late with many time constants to spare. Either way the decision is wrong at most by that tiny overdrive, so at most one fine step goes the wrong way and the next calibration decision steps back. In start-up a lost reversal costs one more fine step. The logic bench's comparator takes 1082 + 126 ln(1 mV/|od|) ps to decide, loses a decision not made by the falling edge, and in 31,763 decisions lost 13, 3 of which a step followed, with no residual check failing.
