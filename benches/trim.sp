@@ -154,7 +154,7 @@ bready ready_seen 0 v = time > {t_run} ? v(ready)/{vdd} : 0
 .csparam tie={tie}
 
 .save v(vdd) v(clk) v(out) v(cal) v(ready) v(preset) v(charge) v(inps) v(inns) v(vosn) v(watch)
-+ v(trk1) v(trk2) v(trk3) v(xdut.vmid) v(xdut.hold) v(fine) v(ready_seen)
++ v(trk1) v(trk2) v(trk3) v(xdut.vmid) v(xdut.hold) v(fine) v(ready_seen) v(share_f)
 .options klu
 
 * The step is held to 25 ps where decisions count, because the latch regenerates with a time
@@ -272,7 +272,11 @@ if abs(level_step_v) > 0.9e-3*reach/trk_step_v
   echo "Error: the limit cycle's other level lies beyond the third tracker's reach"
   quit 1
 end
-if abs(level_step_v) < 10e-6
+* A fine step near the rail it heads for is only a few microvolts, as small as the trackers
+* repeat to, so the step in the slot is shown by its share at the controller's pin.
+let one_share = -1
+meas tran one_share when v(share_f)=$&half rise=1 td=$&t_one
+if one_share < t_one or one_share > t_trk3
   echo "Error: the loop took no step in the slot between the second and third trackers"
   quit 1
 end
