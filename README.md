@@ -28,7 +28,7 @@ The figures below come from the run folders of the CI run on a clean clone of co
 | Largest fine step in the range | at most 0.2 mV | 0.138 mV | fast | extracted core | met |
 | Input-referred noise (estimate from .noise) | at most 250 uV | 219 uV | fast | schematic | met |
 | Decision time at 1 mV overdrive | at most 1.5 ns | 1.27 ns | slow, od = +1 mV | extracted core | met |
-| Drift over 50 us, loop and clock stopped after the fourth falling edge after run falls | +-0.3 mV | -0.119 mV | fast, vos = +20 mV | extracted core | met |
+| Drift over 50 us, loop and clock stopped after the fourth falling edge after run falls | +-0.3 mV | -0.119 mV | fast, vos = 0 | extracted core | met |
 | Power at 250 MHz, logic included | at most 1.1 mW | 0.955 mW (controller 0.087 mW) | tt | extracted core, controller on kit cells | met |
 | Power against the plan's 0.87 mW target (stretch) | at most 0.87 mW | 0.955 mW | tt | as above | missed |
 | Power floor, the bias's own draw (own row) | at least 0.054 mW | 0.955 mW | tt | as above | met |
