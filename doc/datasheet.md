@@ -80,41 +80,50 @@ No block has a feedback amplifier or a self-biased loop. The bias mirror runs fr
 
 ## Results
 
-The table comes from the CI run on commit fdb3956 (`bash .ci/run` on a clean clone), which ended in SIGNOFF PASS for the drawn core and for the comparator. Every transistor row runs from power-up with a 16-clock reset, at the corners that the row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 100 C), sf (1.62 V, 100 C) and fs (1.98 V, 0 C). The worst value over those corners is given. "Extracted core" means that roltrim_core was extracted from its layout (capacitance only) while the undrawn blocks are schematics with estimated wire loads. The noise estimate stays on the schematic, as the specification sets it, and is an estimate from .noise because the devices are silent in transient.
+The table comes from the run folders of the CI run on a clean clone of commit 8cf6571 (`bash .ci/run`), which ended in SIGNOFF PASS for the drawn core but left three rows of the comparator failed, as its last rows say. The steady short bench's figure comes from `signoff sim` runs on the same sources. Every transistor row runs from power-up with a 16-clock reset, at the corners that the row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 100 C), sf (1.62 V, 100 C) and fs (1.98 V, 0 C). The worst value over those corners is given, and every residual is read at both levels of the background's limit cycle. "Extracted core" means that roltrim_core was extracted from its layout (capacitance only) while the undrawn blocks are schematics with estimated wire loads. The noise estimate stays on the schematic, as the specification sets it, and is an estimate from .noise because the devices are silent in transient.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Residual offset after trim, vos = +-20 mV, from power-up | +-0.5 mV | -0.100 mV | fs, vos = +20 mV | extracted core | met |
-| Residual offset after trim, 10 mismatch seeds at tt | +-0.5 mV | +0.067 mV | seed 6 | extracted core | met |
-| Residual offset, stretch | +-0.25 mV | -0.100 mV | fs, vos = +20 mV | extracted core | met |
-| Untrimmed offset, 10 mismatch seeds | printed | -4.91 to +1.82 mV | tt | extracted core | |
-| Wrong decisions after trim, +-1 mV inputs, 53 counted | 0 | 0 | every corner, vos = +-20 mV | extracted core | met |
-| Trim range above zero | at least 25 mV | 40.1 mV | slow | extracted core | met |
-| Trim range below zero | at least 25 mV | 43.8 mV | sf | extracted core | met |
-| Largest fine step in the range | at most 0.2 mV | 0.137 mV | fast | extracted core | met |
+| Residual offset after trim, vos = +-20 mV, from power-up | +-0.5 mV | -0.100 mV | sf, vos = +20 mV | extracted core | met |
+| Residual offset after trim, 10 mismatch seeds at tt | +-0.5 mV | -0.138 mV | seed 3 | extracted core | met |
+| Residual offset, stretch | +-0.25 mV | -0.100 mV | sf, vos = +20 mV | extracted core | met |
+| Untrimmed offset, 10 mismatch seeds | printed | -3.30 to +7.20 mV | tt | extracted core | |
+| Wrong decisions after trim, +-1 mV inputs, both signs after every slot | 0 | 0 | every corner, vos = +-20 mV | extracted core | met |
+| Trim range above zero | at least 25 mV | 38.6 mV | slow | extracted core | met |
+| Trim range below zero | at least 25 mV | 43.7 mV | sf | extracted core | met |
+| Largest fine step in the range | at most 0.2 mV | 0.138 mV | fast | extracted core | met |
 | Input-referred noise (estimate from .noise) | at most 250 uV | 219 uV | fast | schematic | met |
-| Decision time at 1 mV overdrive | at most 1.5 ns | 1.08 ns | slow, od = +1 mV | extracted core | met |
-| Drift over 50 us, loop and clock stopped | +-0.3 mV | -0.064 mV | fast, vos = +20 mV | extracted core | met |
-| Power at 250 MHz, logic included | at most 1.1 mW | 0.876 mW (controller 0.074 mW) | tt | extracted core, controller on kit cells | met |
-| Model fine step against transistors | at most 15% | 8.1% | sf | model against extracted core | met |
+| Decision time at 1 mV overdrive | at most 1.5 ns | 1.27 ns | slow, od = +1 mV | extracted core | met |
+| Drift over 50 us, loop and clock stopped after the fourth falling edge after run falls | +-0.3 mV | -0.119 mV | fast, vos = 0 | extracted core | met |
+| Power at 250 MHz, logic included | at most 1.1 mW | 0.955 mW (controller 0.087 mW) | tt | extracted core, controller on kit cells | met |
+| Power against the plan's 0.87 mW target (stretch) | at most 0.87 mW | 0.955 mW | tt | as above | missed |
+| Power floor, the bias's own draw (own row) | at least 0.054 mW | 0.955 mW | tt | as above | met |
+| Model fine step against transistors | at most 15% | 8.1% | sf | model against extracted core | met at tt, fast, sf, fs |
 | Logic bench failures, RTL and netlist | 0 | 0 | | Icarus | met |
 | Unknown outputs after reset, RTL and netlist | 0 | 0 | | Icarus | met |
-| Setup and hold slack, slow library, 5% derate | at least 0 | +0.047 ns, +0.692 ns | | routed controller | met |
-| Setup and hold slack, fast library, 5% derate | at least 0 | +0.577 ns, +0.214 ns | | routed controller | met |
+| Setup and hold slack, slow library, 5% derate | at least 0 | +0.055 ns, +0.621 ns | | routed controller | met |
+| Setup and hold slack, fast library, 5% derate | at least 0 | +0.846 ns, +0.132 ns | | routed controller | met |
 | Routing and other flow violations | 0 | 0 | | routed controller | met |
-| Error at the calibration edge, 50 mV on S (own row) | +-0.05 mV | +0.0032 mV | slow | extracted core | met |
-| Residual with a 16-clock reset from either end of the hold range (own row) | +-0.5 mV | -0.066 mV | fast, hold at the top | extracted core | met |
-| Residual after 17 slots with 50 mV steady on inp (own row) | +-0.5 mV | +0.460 mV | slow | extracted core | met |
-| Residual, 2 kOhm on inp, 10 Ohm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | -0.102 mV | fs | extracted core | met |
+| Error at the calibration edge, 50 mV on S (own row) | +-0.05 mV | -0.00034 mV | slow | extracted core | met |
+| Residual with a 16-clock reset from either end of the hold range (own row) | +-0.5 mV | -0.108 mV | slow, hold at the top | extracted core | met |
+| Residual after 17 slots with +-50 mV steady on inp (own row) | +-0.5 mV | +0.106 mV | sf, +50 mV | extracted core | met at sf and fast, and at slow for +50 mV |
+| Shift of the calibration trip point, +-50 and +-100 mV steady on inp, loop held (own row, stretch 0.1 mV) | +-0.2 mV | -0.050 mV | slow | extracted core | met (`signoff sim`, not the CI run) |
+| Share gates off before clkl rises, both control delays (own row) | at least 50 ps | 98 ps | fast | schematic drivers | met |
+| Switch edges moved by the controls' delay, 0.3 and 3.8 ns (own row) | at most 5 ps | 2.3 ps | fast | schematic drivers | met |
+| Decisions captured wrongly by the decision register, 100 mV overdrive (own row) | 0 | 0 | fast | extracted core | met |
+| Residual, 2 kOhm on inp, 10 Ohm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | -0.083 mV | fast | extracted core | met at tt, fast, sf, fs |
+| Wrong decisions, the same sources (own row) | 0 | 0 | tt, fast, sf, fs | extracted core | met |
+| Residual, 10 Ohm on inp, 2 kOhm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | -0.092 mV | slow | extracted core | met |
 | Wrong decisions, the same sources (own row) | 0 | 0 | every corner | extracted core | met |
-| Residual, 10 Ohm on inp, 2 kOhm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | +0.131 mV | fast | extracted core | met |
-| Wrong decisions, the same sources (own row) | 0 | 0 | every corner | extracted core | met |
+| Residual after 17 slots, -50 mV steady, slow | +-0.5 mV | not measured | slow | extracted core | failed: the deck's step check fired on a step of 10 uV; with the check mended (the head of main) a `signoff sim` run read -0.150 mV |
+| Model fine step, slow | at most 15% | not measured | slow | model | failed: one point of the model bench's held-hold sweep came back with the hold at 0 V |
+| Residual and wrong decisions, 2 kOhm on inp, slow | +-0.5 mV, 0 | not finished | slow | extracted core | still running after 45 minutes, most of it in the free-step preset |
 
 The co-simulated controller brings its controls out 2.3 ns after their clock edges, the latest that the routed controller gives at slow. The drivers' registers take them at the next falling edge, so the switch edges move by less than 3 ps between controls 0.3 and 3.8 ns late (drive bench), and the trim runs do not sweep the delay.
 
 ### Controller
 
-The controller synthesises to 169 cells of sky130_fd_sc_hd (47 flip-flops and 2 clock gates). Its own testbench runs 26 cases around a behavioural memory and comparator with the model's step law, on the RTL and on the synthesised netlist, and a reset test that starts every input unknown. Through the kit's OpenROAD flow at 250 MHz with a 5% derate it closes with +0.047 ns of setup slack at the slow library (ss, 100 C, 1.60 V) and +0.214 ns of hold slack at the fast one (ff, -40 C, 1.95 V), with no routing or design-rule violation. Each control that drives a switch is timed to the drivers' registers, which take it at the next falling edge (setup 0.35 ns at slow, hold 0.15 ns at fast, with 0.2 ns of clock skew either way), and dec is timed as an input from the rising edge. cal and ready reach the user's logic 0.5 ns before the next edge. report_power of the routed controller in the background gives 121 uW at the typical library, against 74 uW for the controller's share of the power row (transistor netlist without the routed clock tree), so the plan's 100 uW budget for the controller holds on transistors but not in the routed estimate.
+The controller synthesises to 178 cells of sky130_fd_sc_hd (54 flip-flops and 2 clock gates). Its own testbench runs 29 cases around a behavioural memory, a comparator whose decision time grows as the overdrive falls, and a model of the drivers' registers, on the RTL and on the synthesised netlist, and a reset test that starts every input unknown. Through the kit's OpenROAD flow at 250 MHz with a 5% derate it closes with +0.055 ns of setup slack at the slow library (ss, 100 C, 1.60 V) and +0.132 ns of hold slack at the fast one (ff, -40 C, 1.95 V), with no routing or design-rule violation. Each control that drives a switch is timed to the drivers' registers, which take it at the next falling edge (setup 0.35 ns at slow, hold 0.15 ns at fast, with 0.2 ns of clock skew either way), and dec is timed as an input from the rising edge. cal and ready reach the user's logic 0.5 ns before the next edge. report_power of the routed controller in the background gives 162 uW at the typical library, against 87 uW for the controller's share of the power row (transistor netlist without the routed clock tree), so the plan's 100 uW budget for the controller holds on transistors but not in the routed estimate.
 
 ## Model
 
