@@ -174,7 +174,10 @@ short transients of the bias, memory and preamp.
        controller with an 8-clock preset, which only delays the background it measures. The
        trim bench's time step is held to 25 ps for the latch at fast from 16 clocks before the
        preset opens, with free steps before it, the window follows ready and the trackers run
-       48 clocks, so a trim run at tt takes about 160 CPU seconds; CI took 1413 s on 8 cores.
+       48 clocks, so a trim run at tt took about 160 CPU seconds and CI 1413 s on 8 cores. With
+       the drivers' registers, five-clock steps and the third tracker, a trim run at tt took
+       about 9 minutes beside other runs on the machine of the CI run on 8cf6571, and that CI
+       run did not finish within its two hours (design notes, "Open after the retiming").
      - CI wall time in the README.
    * - S9
      - A cascode biased from vbnc puts the input pair in triode, and at the ends of the trim

@@ -70,7 +70,7 @@ make sim      # the whole circuit at typical: trims itself from power-up and pri
 make check    # builds the controller and the drawn core, and runs the unit tests
 ```
 
-`make signoff` runs `signoff run signoff/roltrim.toml`, every bench at every corner of its rows, and `signoff run signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction and one row on the core). Only a last line of SIGNOFF PASS is signed off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make check`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The CI run behind the table took 1413 s of wall time on 8 cores, within the aim of 30 minutes, with no other simulation on the machine. A trim run at tt takes about 160 CPU seconds (measured outside CI), under the aim of 3 CPU minutes: the solver takes free steps through the counted preset, where no decision counts, and holds its step to 25 ps from 16 clocks before the preset opens, because the latch regenerates in tens of picoseconds at fast.
+`make signoff` runs `signoff run signoff/roltrim.toml`, every bench at every corner of its rows, and `signoff run signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction and one row on the core). Only a last line of SIGNOFF PASS is signed off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make check`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The CI run behind the table had not finished after 100 minutes on 8 cores, far over the aim of 30 minutes and close to the two hours that CI allows, and a trim run at tt took about 9 minutes of wall time beside other runs, over the aim of 4 CPU minutes (design notes, "Open after the retiming"). The solver takes free steps through the counted preset, where no decision counts, and holds its step to 25 ps through the supply ramp and from 16 clocks before the preset opens, because the latch regenerates in tens of picoseconds at fast.
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passives ranges that the sign-off corners leave out, and writes [doc/crossings.md](doc/crossings.md). It is not part of CI. The record there was made on a1a2b87, before the controls were co-simulated 2.3 ns late, the trim run was shortened and the drivers' registers were added, and has not been rerun since.
 
