@@ -47,6 +47,9 @@ set wr_vecnames
 op
 let supply = v(vdd)
 set supply = $&supply
+* At slow one point of the sweep (1.24 V) came back with the hold at 0 V after 50 iterations,
+* ngspice's default for a sweep point, so each point may take more.
+option itl2=500
 dc vhold 0 $supply 0.02
 let hold = v(hold)
 let trim = v(vcal) - v(inn)

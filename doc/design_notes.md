@@ -350,6 +350,6 @@ The CI run on a clean clone of 8cf6571 (`bash .ci/run`, empty HOME, CI=true, 8 c
 
 The trim deck's check that the loop took a step in the one slot between the second and third trackers fired at slow with 50 mV steady below the calibration level. The check asked for the two limit-cycle levels to differ by 10 uV, but an up step with the hold near the top rail at slow is only a(vdd - Vh) K, about 10 uV input-referred, as small as the trip point repeats to. The deck now shows the step by the fine share at the controller's pin, and its test covers a step too small to see. A run of that case with the new deck (`signoff sim` on a scratch configuration of that one row) read -0.150 mV with a level step of 9.6 uV.
 
-The model bench stopped at slow on its own check, because one point of the held-hold DC sweep (source at 1.24 V) came back with the hold at 0 V, a false operating point of the kind met before ("Hold sweeps that did not converge"). It first appeared with the wider coarse share gate and the drivers' changes, and was not looked into further.
+The model bench stopped at slow on its own check, because one point of the held-hold DC sweep (source at 1.24 V) came back with the hold at 0 V, a false operating point of the kind met before ("Hold sweeps that did not converge"). It first appeared with the wider coarse share gate and the drivers' changes. The sweep point had run out of ngspice's 50 iterations for a sweep point, and with itl2 at 500 the same run at slow (`signoff sim signoff/roltrim.toml model --corner slow` on the head of main) swept every point onto its source.
 
 The trim runs with 2 kOhm on inp and 10 Ohm on inn (vcal on inn) took 32 minutes at sf, and more than 45 at slow, where the other trim runs took 10 to 23 minutes beside them. Most of it went in the preset, where the solver takes free steps, and a copy of the slow case with 2 mV on the input through the preset was just as slow, so the balanced latch is not the cause. With these runs, the whole CI run took close to two hours on this machine, over the two hours that CI allows, and the steady short bench had not started by then.
