@@ -14,7 +14,7 @@ Roltrim is a 250 MHz clocked comparator for an on-die supply-droop detector, bui
 
 ## Results
 
-The figures below come from the run folders of the CI run on a clean clone of commit 8cf6571 (`bash .ci/run` with an empty HOME and CI=true, 8 cores). That run ended in SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its row and its fault), but not for the comparator: three of its rows failed, as the last rows of the table say, and the run had not finished its steady short bench after 100 minutes. The figures of the steady short bench come from `signoff sim` runs of that bench at each corner on the same sources. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low), sf (1.62 V, 100 C) and fs (1.98 V, 0 C). The comparator core is simulated as extracted from its layout (capacitance only) in every transistor row except noise, which the specification sets on the schematic: each run's `cells.spice` holds roltrim_core as extracted by Magic, although signoff's own table of values marks every row "schematic". The other blocks (memory capacitors, bias, drivers with their retiming registers, SR latch) have no layout and are schematic with estimated wire loads. Every residual is read at both levels of the background's limit cycle, and the one larger in magnitude is given. The worst value over the row's corners is given with the corner where it occurred. The co-simulated controller brings its controls out 2.3 ns after their clock edges, and the drivers' registers take them at the next falling edge.
+The figures below come from the run folders of the CI run on a clean clone of commit 8cf6571 (`bash .ci/run` with an empty HOME and CI=true, 8 cores). That run ended in SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its row and its fault), but not for the comparator: its spec check took 6196 s and three of its rows failed or were not run, as the table says. The figures of the steady short bench come from `signoff sim` runs of that bench at each corner. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low), sf (1.62 V, 100 C) and fs (1.98 V, 0 C). The comparator core is simulated as extracted from its layout (capacitance only) in every transistor row except noise, which the specification sets on the schematic: each run's `cells.spice` holds roltrim_core as extracted by Magic, although signoff's own table of values marks every row "schematic". The other blocks (memory capacitors, bias, drivers with their retiming registers, SR latch) have no layout and are schematic with estimated wire loads. Every residual is read at both levels of the background's limit cycle, and the one larger in magnitude is given. The worst value over the row's corners is given with the corner where it occurred. The co-simulated controller brings its controls out 2.3 ns after their clock edges, and the drivers' registers take them at the next falling edge.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -41,17 +41,16 @@ The figures below come from the run folders of the CI run on a clean clone of co
 | Error at the calibration edge, 50 mV on S (own row) | +-0.05 mV | -0.00034 mV | slow | extracted core | met |
 | Residual with a 16-clock reset from either end of the hold range (own row) | +-0.5 mV | -0.108 mV | slow, hold at the top | extracted core | met |
 | Residual after 17 slots with +-50 mV steady on inp (own row) | +-0.5 mV | +0.106 mV | sf, +50 mV | extracted core | met at sf and fast, and at slow for +50 mV |
-| Shift of the calibration trip point, +-50 and +-100 mV steady on inp, loop held (own row, stretch 0.1 mV) | +-0.2 mV | -0.050 mV | slow | extracted core | met (`signoff sim`, not the CI run) |
+| Shift of the calibration trip point, +-50 and +-100 mV steady on inp, loop held (own row, stretch 0.1 mV) | +-0.2 mV | -0.050 mV | slow | extracted core | not run in CI, whose rows still set a level that the bench no longer takes; met in `signoff sim` runs at slow, sf and fast |
 | Share gates off before clkl rises, both control delays (own row) | at least 50 ps | 98 ps | fast | schematic drivers | met |
 | Switch edges moved by the controls' delay, 0.3 and 3.8 ns (own row) | at most 5 ps | 2.3 ps | fast | schematic drivers | met |
 | Decisions captured wrongly by the decision register, 100 mV overdrive (own row) | 0 | 0 | fast | extracted core | met |
-| Residual, 2 kOhm on inp, 10 Ohm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | -0.083 mV | fast | extracted core | met at tt, fast, sf, fs |
-| Wrong decisions, the same sources (own row) | 0 | 0 | tt, fast, sf, fs | extracted core | met |
+| Residual, 2 kOhm on inp, 10 Ohm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | -0.083 mV | fast | extracted core | met |
+| Wrong decisions, the same sources (own row) | 0 | 0 | every corner | extracted core | met |
 | Residual, 10 Ohm on inp, 2 kOhm on inn, vcal on inn (own row, stretch 0.2 mV) | +-0.5 mV | -0.092 mV | slow | extracted core | met |
 | Wrong decisions, the same sources (own row) | 0 | 0 | every corner | extracted core | met |
 | Residual after 17 slots, -50 mV steady, slow | +-0.5 mV | not measured | slow | extracted core | failed: the deck's step check fired on a step of 10 uV; with the check mended (the head of main) a `signoff sim` run read -0.150 mV |
-| Model fine step, slow | at most 15% | not measured | slow | model | failed: one point of the model bench's held-hold sweep came back with the hold at 0 V |
-| Residual and wrong decisions, 2 kOhm on inp, slow | +-0.5 mV, 0 | not finished | slow | extracted core | still running after 45 minutes, most of it in the free-step preset |
+| Model fine step, slow | at most 15% | not measured | slow | model | failed: one point of the model bench's held-hold sweep came back with the hold at 0 V; with more iterations for each point (the head of main) a `signoff sim` run read 6.1% |
 
 The controller in the power row is the synthesised netlist on the kit's transistor-level cells, on its own supply, with the preset shortened to 8 clocks, which only delays the background that the row measures. The stability and start-up rows of the specification do not apply, because no block has a feedback amplifier or a self-biased loop: the bias runs from ibias, the charging branch is switched by the controller, and the trim loop is digital. The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS, extraction and its own row, the latch decision from clkl at 1 mV with 2 kOhm on inp (0.517 ns at slow), and its planted fault, the capacitor plates shorted in the layout script, is caught by LVS. The model's own figures (residual over 10,000 dies, background wander over 1 ms) are in the [datasheet](doc/datasheet.md), from an earlier run.
 
