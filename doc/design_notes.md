@@ -346,10 +346,12 @@ Known-answer tests of the decks' control blocks found four holes. The power benc
 The decision register takes the SR latch at the rising edge that starts the next evaluation, 4 ns after the evaluation began, and the controller samples the register 2 ns later. At slow the latch decided in 1.08 ns at 1 mV of overdrive and about 1.37 ns at 0.1 mV before the clkl buffer grew, and about 0.19 ns later since, so the register can take an undecided latch only within microvolts of the trip point. The SR latch then holds the previous decision, or the register resolves late with many time constants to spare. Either way the decision is wrong at most by that tiny overdrive, so at most one fine step goes the wrong way and the next calibration decision steps back. In start-up a lost reversal costs one more fine step. The logic bench's comparator takes 1082 + 126 ln(1 mV/|od|) ps to decide, loses a decision not made by the falling edge, and in 31,763 decisions lost 13, 3 of which a step followed, with no residual check failing.
 
 ## Open after the retiming
-The CI run on a clean clone of 8cf6571 (`bash .ci/run`, empty HOME, CI=true, 8 cores) ended SIGNOFF PASS for the drawn core, and it left three failures in the comparator's configuration. We record them here with what is known of each, because none was fixed and rerun through CI.
+The CI run on a clean clone of 8cf6571 (`bash .ci/run`, empty HOME, CI=true, 8 cores) ended SIGNOFF PASS for the drawn core, and its comparator's spec check (6196 s) left three rows failed or not run. Each is mended on the head of main and its case was rerun with `signoff sim`, but the whole CI has not been run again.
 
 The trim deck's check that the loop took a step in the one slot between the second and third trackers fired at slow with 50 mV steady below the calibration level. The check asked for the two limit-cycle levels to differ by 10 uV, but an up step with the hold near the top rail at slow is only a(vdd - Vh) K, about 10 uV input-referred, as small as the trip point repeats to. The deck now shows the step by the fine share at the controller's pin, and its test covers a step too small to see. A run of that case with the new deck (`signoff sim` on a scratch configuration of that one row) read -0.150 mV with a level step of 9.6 uV.
 
 The model bench stopped at slow on its own check, because one point of the held-hold DC sweep (source at 1.24 V) came back with the hold at 0 V, a false operating point of the kind met before ("Hold sweeps that did not converge"). It first appeared with the wider coarse share gate and the drivers' changes. The sweep point had run out of ngspice's 50 iterations for a sweep point, and with itl2 at 500 the same run at slow (`signoff sim signoff/roltrim.toml model --corner slow` on the head of main) swept every point onto its source.
 
-The trim runs with 2 kOhm on inp and 10 Ohm on inn (vcal on inn) took 32 minutes at sf, and more than 45 at slow, where the other trim runs took 10 to 23 minutes beside them. Most of it went in the preset, where the solver takes free steps, and a copy of the slow case with 2 mV on the input through the preset was just as slow, so the balanced latch is not the cause. With these runs, the whole CI run took close to two hours on this machine, over the two hours that CI allows, and the steady short bench had not started by then.
+The steady short bench did not run in CI, because its two rows still set the level that the bench took as a parameter before it ran all four levels in one run, and signoff refuses a row whose parameter the deck never uses. The rows now set nothing.
+
+The trim runs with 2 kOhm on inp and 10 Ohm on inn (vcal on inn) took 32 minutes at sf and 52 at slow, where the other trim runs took 10 to 23 minutes beside them. Both met their rows (slow +0.042 mV, no wrong decision). At slow the preset phase alone took about 40 minutes. Copies of that case with 2 mV on the input through the preset, or with the step held to 25 ps through it, had not reached the end of the preset after 10 to 15 minutes either, so neither the balanced latch nor the free steps explain it, and the cause is not known. That run started 53 minutes into the spec check and set its length, so CI as a whole came close to the two hours that it may take on this machine, against an aim of 30 minutes.
