@@ -14,7 +14,7 @@ Roltrim is a 250 MHz clocked comparator for an on-die supply-droop detector, bui
 
 ## Results
 
-The figures below come from the run folders of the CI run on a clean clone of commit 8cf6571 (`bash .ci/run` with an empty HOME and CI=true, 8 cores). That run ended in SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its row and its fault), but not for the comparator: its spec check took 6196 s and three of its rows failed or were not run, as the table says. The figures of the steady short bench come from `signoff sim` runs of that bench at each corner. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low), sf (1.62 V, 100 C) and fs (1.98 V, 0 C). The comparator core is simulated as extracted from its layout (capacitance only) in every transistor row except noise, which the specification sets on the schematic: each run's `cells.spice` holds roltrim_core as extracted by Magic, although signoff's own table of values marks every row "schematic". The other blocks (memory capacitors, bias, drivers with their retiming registers, SR latch) have no layout and are schematic with estimated wire loads. Every residual is read at both levels of the background's limit cycle, and the one larger in magnitude is given. The worst value over the row's corners is given with the corner where it occurred. The co-simulated controller brings its controls out 2.3 ns after their clock edges, and the drivers' registers take them at the next falling edge.
+The figures below come from the run folders of the CI run on a clean clone of commit 8cf6571 (`bash .ci/run` with an empty HOME and CI=true, 8 cores). That run ended in SIGNOFF PASS for the drawn core (DRC, LVS, extraction, its row and its fault), but in SIGNOFF FAIL for the comparator: its spec check took 6196 s and three of its rows failed or were not run, as the table says, and of its three faults the logic slip and the output-inverter slip were caught while the share-gate slip could not be judged, because its row failed without it. The figures of the steady short bench come from `signoff sim` runs of that bench at each corner. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low), sf (1.62 V, 100 C) and fs (1.98 V, 0 C). The comparator core is simulated as extracted from its layout (capacitance only) in every transistor row except noise, which the specification sets on the schematic: each run's `cells.spice` holds roltrim_core as extracted by Magic, although signoff's own table of values marks every row "schematic". The other blocks (memory capacitors, bias, drivers with their retiming registers, SR latch) have no layout and are schematic with estimated wire loads. Every residual is read at both levels of the background's limit cycle, and the one larger in magnitude is given. The worst value over the row's corners is given with the corner where it occurred. The co-simulated controller brings its controls out 2.3 ns after their clock edges, and the drivers' registers take them at the next falling edge.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below come from the run folders of the CI run on a clean clone of co
 | Error at the calibration edge, 50 mV on S (own row) | +-0.05 mV | -0.00034 mV | slow | extracted core | met |
 | Residual with a 16-clock reset from either end of the hold range (own row) | +-0.5 mV | -0.108 mV | slow, hold at the top | extracted core | met |
 | Residual after 17 slots with +-50 mV steady on inp (own row) | +-0.5 mV | +0.106 mV | sf, +50 mV | extracted core | met at sf and fast, and at slow for +50 mV |
-| Shift of the calibration trip point, +-50 and +-100 mV steady on inp, loop held (own row, stretch 0.1 mV) | +-0.2 mV | -0.050 mV | slow | extracted core | not run in CI, whose rows still set a level that the bench no longer takes; met in `signoff sim` runs at slow, sf and fast |
+| Shift of the calibration trip point, +-50 and +-100 mV steady on inp, loop held (own row, stretch 0.1 mV) | +-0.2 mV | -0.050 mV | slow | extracted core | not run in CI, whose rows still set a level that the bench no longer takes; met in `signoff sim` runs on the head at slow (-0.050), sf (-0.045) and fast (-0.033 mV) |
 | Share gates off before clkl rises, both control delays (own row) | at least 50 ps | 98 ps | fast | schematic drivers | met |
 | Switch edges moved by the controls' delay, 0.3 and 3.8 ns (own row) | at most 5 ps | 2.3 ps | fast | schematic drivers | met |
 | Decisions captured wrongly by the decision register, 100 mV overdrive (own row) | 0 | 0 | fast | extracted core | met |
@@ -69,7 +69,7 @@ make sim      # the whole circuit at typical: trims itself from power-up and pri
 make check    # builds the controller and the drawn core, and runs the unit tests
 ```
 
-`make signoff` runs `signoff run signoff/roltrim.toml`, every bench at every corner of its rows, and `signoff run signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction and one row on the core). Only a last line of SIGNOFF PASS is signed off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make check`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The CI run behind the table had not finished after 100 minutes on 8 cores, far over the aim of 30 minutes and close to the two hours that CI allows, and a trim run at tt took about 9 minutes of wall time beside other runs, over the aim of 4 CPU minutes (design notes, "Open after the retiming"). The solver takes free steps through the counted preset, where no decision counts, and holds its step to 25 ps through the supply ramp and from 16 clocks before the preset opens, because the latch regenerates in tens of picoseconds at fast.
+`make signoff` runs `signoff run signoff/roltrim.toml`, every bench at every corner of its rows, and `signoff run signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction and one row on the core). Only a last line of SIGNOFF PASS is signed off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make check`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The CI run behind the table took 118 minutes of wall time on 8 cores (7,080 s, ending in SIGNOFF FAIL for the comparator), far over the aim of 30 minutes and close to the two hours that CI allows, and a trim run at tt took about 9 minutes of wall time beside other runs, over the aim of 4 CPU minutes (design notes, "Open after the retiming"). The solver takes free steps through the counted preset, where no decision counts, and holds its step to 25 ps through the supply ramp and from 16 clocks before the preset opens, because the latch regenerates in tens of picoseconds at fast.
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passives ranges that the sign-off corners leave out, and writes [doc/crossings.md](doc/crossings.md). It is not part of CI. The record there was made on a1a2b87, before the controls were co-simulated 2.3 ns late, the trim run was shortened and the drivers' registers were added, and has not been rerun since.
 

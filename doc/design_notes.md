@@ -354,6 +354,6 @@ The model bench stopped at slow on its own check, because one point of the held-
 
 The steady short bench did not run in CI, because its two rows still set the level that the bench took as a parameter before it ran all four levels in one run, and signoff refuses a row whose parameter the deck never uses. The rows now set nothing.
 
-The trim runs with 2 kOhm on inp and 10 Ohm on inn (vcal on inn) took 32 minutes at sf and 52 at slow, where the other trim runs took 10 to 23 minutes beside them. Both met their rows (slow +0.042 mV, no wrong decision). At slow the preset phase alone took about 40 minutes. Copies of that case with 2 mV on the input through the preset, or with the step held to 25 ps through it, had not reached the end of the preset after 10 to 15 minutes either, so neither the balanced latch nor the free steps explain it, and the cause is not known. That run started 53 minutes into the spec check and set its length, so CI as a whole came close to the two hours that it may take on this machine, against an aim of 30 minutes.
+The trim runs with 2 kOhm on inp and 10 Ohm on inn (vcal on inn) took 32 minutes at sf and 52 at slow, where the other trim runs took 10 to 23 minutes beside them. Both met their rows (slow +0.042 mV, no wrong decision). At slow the preset phase alone took about 40 minutes. Copies of that case with 2 mV on the input through the preset, or with the step held to 25 ps through it, had not reached the end of the preset after 10 to 15 minutes either, so neither the balanced latch nor the free steps explain it, and the cause is not known. That run started 53 minutes into the spec check and set its length, so CI as a whole took 118 minutes (7,080 s) on this machine, close to the two hours that it may take and against an aim of 30 minutes. The source rows now come first among the own rows, so that these runs start earlier. The planted share-gate slip could not be judged in that run, because the model's fine-step row failed at slow without it.
 
 The same CI run noted that the operating points of the decision and slot benches converged only by ngspice's transient fallback. Those benches steer the registers by nodesets with gmin and source stepping off, and Newton's method from the nodesets alone did not converge at every corner there. Their figures (decision 1.27 ns at slow, slot error -0.00034 mV) match the runs before the registers within what the longer clkl buffer explains, but an operating point from the fallback can leave a latch unsettled, so these two benches should hold the registers by .ic for their transients as the drift and steady benches do, and find the hold's operating point for their ac runs some other way. This was not done.
