@@ -117,7 +117,7 @@ xdut vdd 0 inp inn vcal ibias clk sel_cal preset charge up_f park_f share_f up_c
 .ic v(xdut.xret.sdec)=1.6
 .ic v(xdut.xret.xfdec.s2)=0
 
-.save v(clk) v(out) v(trk) v(slot) v(sign) v(inp) v(inn) v(step)
+.save v(clk) v(out) v(trk) v(slot) v(level) v(inp) v(inn) v(step)
 .options klu
 
 * The step is held to 25 ps, as in the trim bench, because the latch regenerates in a few
