@@ -29,7 +29,7 @@ The figures below come from the run folders of the CI run on a clean clone of co
 | Input-referred noise (estimate from .noise) | at most 250 uV | 219 uV | fast | schematic | met |
 | Decision time at 1 mV overdrive | at most 1.5 ns | 1.27 ns | slow, od = +1 mV | extracted core | met |
 | Drift over 50 us, loop and clock stopped after the fourth falling edge after run falls | +-0.3 mV | -0.119 mV | fast, vos = 0 | extracted core | met |
-| Power at 250 MHz, logic included | at most 1.1 mW | 0.955 mW (controller 0.087 mW) | tt | extracted core, controller on kit cells | met |
+| Power at 250 MHz, logic included, in the background (while rst_n is low, during the counted preset and during the search every flop of the controller is clocked and the power is higher) | at most 1.1 mW | 0.955 mW (controller 0.087 mW) | tt | extracted core, controller on kit cells | met |
 | Power against the plan's 0.87 mW target (stretch) | at most 0.87 mW | 0.955 mW | tt | as above | missed |
 | Power floor, the bias's own draw (own row) | at least 0.054 mW | 0.955 mW | tt | as above | met |
 | Model fine step against transistors | at most 15% | 8.1% | sf | model against extracted core | met at tt, fast, sf, fs |
@@ -52,13 +52,13 @@ The figures below come from the run folders of the CI run on a clean clone of co
 | Residual after 17 slots, -50 mV steady, slow | +-0.5 mV | not measured | slow | extracted core | failed: the deck's step check fired on a step of 10 uV; with the check mended (the head of main) a `signoff sim` run read -0.150 mV |
 | Model fine step, slow | at most 15% | not measured | slow | model | failed: one point of the model bench's held-hold sweep came back with the hold at 0 V; with more iterations for each point (the head of main) a `signoff sim` run read 6.1% |
 
-The controller in the power row is the synthesised netlist on the kit's transistor-level cells, on its own supply, with the preset shortened to 8 clocks, which only delays the background that the row measures. The stability and start-up rows of the specification do not apply, because no block has a feedback amplifier or a self-biased loop: the bias runs from ibias, the charging branch is switched by the controller, and the trim loop is digital. The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS, extraction and its own row, the latch decision from clkl at 1 mV with 2 kOhm on inp (0.517 ns at slow), and its planted fault, the capacitor plates shorted in the layout script, is caught by LVS. The model's own figures (residual over 10,000 dies, background wander over 1 ms) are in the [datasheet](doc/datasheet.md), from an earlier run.
+The power row is read in the background, after ready. While rst_n is low, during the counted preset and during the search every flop of the controller is clocked, and the charging branch runs for part of the preset, so the power is higher then. The controller in the power row is the synthesised netlist on the kit's transistor-level cells, on its own supply, with the preset shortened to 8 clocks, which only delays the background that the row measures. The stability and start-up rows of the specification do not apply, because no block has a feedback amplifier or a self-biased loop: the bias runs from ibias, the charging branch is switched by the controller, and the trim loop is digital. The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS, extraction and its own row, the latch decision from clkl at 1 mV with 2 kOhm on inp (0.517 ns at slow), and its planted fault, the capacitor plates shorted in the layout script, is caught by LVS. The model's own figures (residual over 10,000 dies, background wander over 1 ms) are in the [datasheet](doc/datasheet.md), from an earlier run.
 
 ## Operating requirements
 
 rst_n must be held low for at least 16 clock cycles with the clock running, after power-up as after any later reset. While rst_n is low, and for 448 clocks after it rises, the controller keeps the hold preset to vmid, and the drivers open the preset switch one clock later. The vmid charging branch runs for the first 224 of those clocks and is off for the rest. The search therefore starts about 1.8 us after rst_n rises at 250 MHz. In the trim runs of the CI run behind the table vmid moved by at most 0.37 mV from the end of the preset to the end of the run at every corner, from power-up as from a hold at either end of its range, and by up to 2.2 mV over the ten mismatch draws at tt, where the step that mismatch leaves when the charging branch turns off is still settling. The background loop follows that movement. ready rises when the search ends, 0.07 to 0.63 us later in those runs. The two counts are the controller's parameters PRESET_CLOCKS and CHARGE_CLOCKS. They were sized at the slow corner from power-up, where the hold charges through the preset switch and settles last, and at tt with mismatch, where the step left when the charging branch turns off takes longest to settle.
 
-inp and inn may each be driven from 10 Ohm to 2 kOhm, independently, at a common mode of 0.9 V. vcal is tied to inn in use. A decision made while cal is high is not a comparison of inp with inn and must be ignored: cal flags the decision before each calibration decision, the calibration decision itself and the first decision after it, so 13 of every 16 decisions compare inp with inn. ibias is 10 uA into the bias mirror. run may change only within 1 ns after a rising edge of clk, because the controller samples it at the falling edges. The clock may stop only low, and only after the fourth falling edge after run falls, when the drivers have ended the last share and parked both capacitors.
+inp and inn may each be driven from 10 Ohm to 2 kOhm, independently, at a common mode of 0.9 V. vcal is tied to inn in use. A decision made while cal is high is not a comparison of inp with inn and must be ignored: cal flags the decision before each calibration decision, the calibration decision itself and the first decision after it, so 13 of every 16 decisions compare inp with inn. cal flags the decision on out when both are taken at the rising edge of clk that starts the next evaluation, as the drivers' decision register takes out. Taken at the falling edge, cal is one decision late. The decision times hold for an input that alternates by the overdrive about the trip point. After an input of tens of millivolts the other way, an input within about 1 mV of the trip point can be decided wrongly in the next evaluation (a 1 mV input right after 50 mV of the other sign was decided wrongly at each of the five corners tried, as the datasheet's Decision time section gives). ibias is 10 uA into the bias mirror. run may change only within 1 ns after a rising edge of clk, because the controller samples it at the falling edges. The clock may stop only low, and only after the fourth falling edge after run falls, when the drivers have ended the last share and parked both capacitors.
 
 ## Getting started
 

@@ -1,6 +1,6 @@
 # Roltrim datasheet
 
-Roltrim is a clocked comparator for an on-die supply-droop detector, in SKY130 with the 1.8 V core devices. It decides at 250 MHz, trims its own input offset to well below 0.5 mV, and keeps the trim as a voltage on a 12 pF MIM capacitor that is moved in small steps by charge sharing. After a reset it runs an up/down search, and from then on it recalibrates on one clock in sixteen while it keeps comparing.
+Roltrim is a clocked comparator for an on-die supply-droop detector, in SKY130 with the 1.8 V core devices. It decides at 250 MHz, trims its own input offset to below 0.5 mV, and keeps the trim as a voltage on a 12 pF MIM capacitor that is moved in small steps by charge sharing. After a reset it runs an up/down search, and from then on it recalibrates on one clock in sixteen while it keeps comparing.
 
 ```
  inp ───┐                      op/on
@@ -55,8 +55,8 @@ The decision register can capture a decision that is not yet made only within mi
 | clk | input | 250 MHz clock; the latch evaluates while clk is high |
 | rst_n | input | low presets the hold to vmid and restarts the search |
 | run | input | high lets the loop step; low finishes the step in progress and holds |
-| out | output | decision of the last evaluation, held by the SR latch |
-| cal | output | high while the present decision is not a comparison of inp with inn |
+| out | output | decision of the last evaluation, held by the SR latch, and taken with cal at the rising edge of clk that starts the next evaluation |
+| cal | output | high when the decision on out is not a comparison of inp with inn. cal flags the decision on out when both are taken at the rising edge of clk that starts the next evaluation, as the drivers' decision register takes out. Taken at the falling edge, cal is one decision late |
 | ready | output | start-up search finished |
 
 ## Operating conditions
@@ -73,8 +73,9 @@ The decision register can capture a decision that is not yet made only within mi
 | rst_n low | at least 16 clocks with the clock running, after power-up as after any later reset |
 | run | changes within 1 ns after a rising edge of clk, because it is sampled at the falling edges |
 | Clock stop | only low, and only after the fourth falling edge after run falls |
+| Input between evaluations | the decision times hold for an input that alternates by the overdrive about the trip point. After an input of tens of millivolts the other way, an input within about 1 mV of the trip point can be decided wrongly in the next evaluation (Decision time) |
 
-The search starts 448 clocks (1.79 us) after rst_n rises, and ready rises 0.07 to 0.63 us later in the trim runs. vmid then moves by less than 0.4 mV at every corner, from power-up as from a hold at either end of its range, and by up to 2.2 mV with mismatch at tt, which the background loop follows. A decision made while cal is high must be ignored: cal flags the decision before each calibration decision, the calibration decision itself and the first decision after it, so 13 of every 16 decisions compare inp with inn. With run low the hold keeps its trim and drifts by less than 0.1 mV in 50 us at fast and 100 C.
+The search starts 448 clocks (1.79 us) after rst_n rises, and ready rises 0.07 to 0.63 us later in the trim runs. vmid then moves by less than 0.4 mV at every corner, from power-up as from a hold at either end of its range, and by up to 2.2 mV with mismatch at tt, which the background loop follows. A decision flagged by cal must be ignored, with out and cal taken together at the rising edge of clk that starts the next evaluation. cal flags the decision before each calibration decision, the calibration decision itself and the first decision after it, so 13 of every 16 decisions compare inp with inn. With run low the hold keeps its trim and drifts by at most 0.12 mV in 50 us at fast and 100 C.
 
 No block has a feedback amplifier or a self-biased loop. The bias mirror runs from the ibias current, the vmid charging branch is switched on and off by the controller, and the trim loop is digital and steps once per decision. The specification's rows on the stability of feedback amplifiers and on the start-up of self-biased blocks therefore do not apply. The only loop is the trim loop itself, whose behaviour over long records is carried by the model below.
 
@@ -95,7 +96,7 @@ The table comes from the run folders of the CI run on a clean clone of commit 8c
 | Input-referred noise (estimate from .noise) | at most 250 uV | 219 uV | fast | schematic | met |
 | Decision time at 1 mV overdrive | at most 1.5 ns | 1.27 ns | slow, od = +1 mV | extracted core | met |
 | Drift over 50 us, loop and clock stopped after the fourth falling edge after run falls | +-0.3 mV | -0.119 mV | fast, vos = 0 | extracted core | met |
-| Power at 250 MHz, logic included | at most 1.1 mW | 0.955 mW (controller 0.087 mW) | tt | extracted core, controller on kit cells | met |
+| Power at 250 MHz, logic included, in the background (while rst_n is low, during the counted preset and during the search every flop of the controller is clocked and the power is higher) | at most 1.1 mW | 0.955 mW (controller 0.087 mW) | tt | extracted core, controller on kit cells | met |
 | Power against the plan's 0.87 mW target (stretch) | at most 0.87 mW | 0.955 mW | tt | as above | missed |
 | Power floor, the bias's own draw (own row) | at least 0.054 mW | 0.955 mW | tt | as above | met |
 | Model fine step against transistors | at most 15% | 8.1% | sf | model against extracted core | met at tt, fast, sf, fs |
@@ -159,6 +160,8 @@ The background loop is a bang-bang loop with one fine step a slot, so the trim d
 ![Decision time against overdrive](decision_time.png)
 
 The decision time is measured from the clk pin to out crossing mid-supply, with the input alternating by the overdrive about the trip point, on the extracted core at slow (ss, 1.62 V, 0 C). Positive overdrive gives a rising out, which is the slower edge. The curve comes from `make datasheet-data` on ba3ee3f, before the drivers' registers, and has not been rerun since. The clkl buffer has since grown from two stages to six, so that every share is off before the latch's clock rises, and the decision time at 1 mV in the table above is about 0.19 ns longer than the curve shows. The controller no longer reads out itself: it reads the decision register, which takes out at the next rising edge.
+
+The decision times hold for an input that alternates by the overdrive about the trip point. After an input of tens of millivolts the other way, an input within about 1 mV of the trip point can be decided wrongly in the next evaluation, because the preamp's noise-limiting output poles slow its recovery from a large input. In a short bench on the extracted core (not kept in the project), a 1 mV input in the evaluation right after 50 mV of the other sign, with the input moved 2.5 ns before the rising edge, was decided wrongly in 3 of 3 cases at tt, slow, fast, sf and ss at 100 C with 2 kOhm on each input, and at slow with 10 Ohm on each input. Moved 3.5 ns before the edge, 1 of 3 was still wrong at slow. A 10 mV input after 10 mV of the other sign was decided right at every corner.
 
 ## Layout
 

@@ -345,6 +345,9 @@ Known-answer tests of the decks' control blocks found four holes. The power benc
 ## Metastable capture by the decision register
 The decision register takes the SR latch at the rising edge that starts the next evaluation, 4 ns after the evaluation began, and the controller samples the register 2 ns later. At slow the latch decided in 1.08 ns at 1 mV of overdrive and about 1.37 ns at 0.1 mV before the clkl buffer grew, and about 0.19 ns later since, so the register can take an undecided latch only within microvolts of the trip point. The SR latch then holds the previous decision, or the register resolves late with many time constants to spare. Either way the decision is wrong at most by that tiny overdrive, so at most one fine step goes the wrong way and the next calibration decision steps back. In start-up a lost reversal costs one more fine step. The logic bench's comparator takes 1082 + 126 ln(1 mV/|od|) ps to decide, loses a decision not made by the falling edge, and in 31,763 decisions lost 13, 3 of which a step followed, with no residual check failing.
 
+## Recovery from a large input
+The decision benches alternate the input by the overdrive about the trip point, which is what the decision-time row asks, and no bench steps the input across it by more. In a short bench on the extracted core (not kept in the project), a 1 mV input moved 2.5 ns before the rising edge, right after an evaluation at 50 mV of the other sign, was decided wrongly in 3 of 3 cases at tt, slow, fast, sf and ss at 100 C with 2 kOhm on each input, and at slow with 10 Ohm on each input. Moved 3.5 ns before the edge, 1 of 3 was still wrong at slow, and a 10 mV input after 10 mV of the other sign was decided right at every corner. The cause is the noise-limiting pole at each preamp output, which slows the preamp's recovery from a large input ("Cascode noise above the output pole"). Smaller pole capacitors would speed the recovery but raise the noise estimate, which is 31 uV inside its limit at fast, so nothing was changed. The datasheet and README state the condition instead.
+
 ## Open after the retiming
 The CI run on a clean clone of 8cf6571 (`bash .ci/run`, empty HOME, CI=true, 8 cores) ended SIGNOFF PASS for the drawn core, and its comparator's spec check (6196 s) left three rows failed or not run. Each is mended on the head of main and its case was rerun with `signoff sim`, but the whole CI has not been run again.
 
