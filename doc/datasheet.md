@@ -56,7 +56,7 @@ The decision register can capture a decision that is not yet made only within mi
 | rst_n | input | low presets the hold to vmid and restarts the search |
 | run | input | high lets the loop step; low finishes the step in progress and holds |
 | out | output | decision of the last evaluation, held by the SR latch, and taken with cal at the rising edge of clk that starts the next evaluation |
-| cal | output | high when the decision on out is not a comparison of inp with inn. cal flags the decision on out when both are taken at the rising edge of clk that starts the next evaluation, as the drivers' decision register takes out. Taken at the falling edge, cal is one decision late |
+| cal | output | high when the decision on out is not a comparison of inp with inn, with both taken at the rising edge of clk that starts the next evaluation, as the drivers' decision register takes out (taken at the falling edge, cal is one decision late) |
 | ready | output | start-up search finished |
 
 ## Operating conditions
